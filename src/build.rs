@@ -1,0 +1,67 @@
+// Views of every sign-off cell
+
+use std::path::Path;
+
+use crate::cells::{self, Built};
+use crate::sizing::Record;
+use crate::views::{self, gds, lef};
+
+/// The three views of one cell, as bytes.
+pub struct Views {
+    pub name: String,
+    pub spice: Vec<u8>,
+    pub lef: Vec<u8>,
+    pub gds: Vec<u8>,
+}
+
+impl Views {
+    pub fn of(built: &Built) -> Views {
+        Views {
+            name: built.top.clone(),
+            spice: built.circuit.to_spice().into_bytes(),
+            lef: lef::to_text(&built.lib, &built.top).into_bytes(),
+            gds: gds::to_bytes(&built.lib, &built.top),
+        }
+    }
+
+    /// File names under an output root, with their contents.
+    pub fn files(&self) -> [(String, &[u8]); 3] {
+        [
+            (format!("cells/{}.spice", self.name), &self.spice),
+            (format!("lef/{}.lef", self.name), &self.lef),
+            (format!("gds/{}.gds", self.name), &self.gds),
+        ]
+    }
+
+    pub fn check_sizes(&self) -> Result<(), String> {
+        for (path, bytes) in self.files() {
+            views::check_view_size(&path, bytes.len() as u64)?;
+        }
+        Ok(())
+    }
+}
+
+/// Every sign-off cell, drawn at the sizes of the record.
+pub fn all_cells(record: &Record) -> Result<Vec<Built>, String> {
+    let m11 = record.device("M11").map_err(|e| e.to_string())?;
+    let m12 = record.device("M12").map_err(|e| e.to_string())?;
+    Ok(vec![cells::ring::ptap_ring(), cells::ring::nwell_ring(), cells::pair::pair(&m11, &m12)?])
+}
+
+/// Draws every cell and writes its views under `out`; nothing is written unless every view passes.
+pub fn build(record_path: &Path, out: &Path) -> Result<Vec<Views>, String> {
+    let record = Record::read(record_path).map_err(|e| e.to_string())?;
+    let built = all_cells(&record)?;
+    let views: Vec<Views> = built.iter().map(Views::of).collect();
+    for view in &views {
+        view.check_sizes()?;
+    }
+    for view in &views {
+        for (path, bytes) in view.files() {
+            let path = out.join(path);
+            std::fs::create_dir_all(path.parent().expect("folder")).map_err(|e| format!("{}: {e}", path.display()))?;
+            std::fs::write(&path, bytes).map_err(|e| format!("{}: {e}", path.display()))?;
+        }
+    }
+    Ok(views)
+}

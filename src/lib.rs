@@ -1,0 +1,8 @@
+// Torab: SKY130 layout primitives and the ACBC amplifier
+
+pub mod build;
+pub mod cells;
+pub mod geometry;
+pub mod pdk;
+pub mod sizing;
+pub mod views;
