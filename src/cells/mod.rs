@@ -12,6 +12,7 @@ use crate::views::spice::Circuit;
 pub const CONTACT_PITCH: i64 = 500;
 
 /// A finished sign-off cell: its layout hierarchy and its schematic.
+#[derive(Debug)]
 pub struct Built {
     pub lib: Library,
     pub top: String,

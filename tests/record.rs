@@ -1,0 +1,78 @@
+// Reading the sizing record
+
+use std::path::{Path, PathBuf};
+
+use torab::sizing::Record;
+
+fn case(name: &str) -> PathBuf {
+    Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/cases").join(name)
+}
+
+fn refused(name: &str, words: &[&str]) {
+    let path = case(name);
+    println!("reading {}", path.display());
+    let message = match Record::read(&path) {
+        Ok(record) => panic!("accepted {record:?}"),
+        Err(e) => e.to_string(),
+    };
+    assert!(message.contains(&path.display().to_string()), "'{message}' does not name the file");
+    for word in words {
+        assert!(message.contains(word), "'{message}' lacks '{word}'");
+    }
+}
+
+#[test]
+fn committed_record_reads() {
+    let record = Record::read(&Path::new(env!("CARGO_MANIFEST_DIR")).join("designs/acbc.toml")).unwrap();
+    let m11 = record.device("M11").unwrap();
+    assert_eq!((m11.w, m11.l, m11.fingers), (100_000, 1000, 20));
+    assert_eq!(record.device("M12").unwrap(), m11);
+}
+
+#[test]
+fn garbled_record_names_the_file() {
+    refused("record_garbled.toml", &[]);
+}
+
+#[test]
+fn missing_field_is_named() {
+    refused("record_missing_l.toml", &["missing field `l`"]);
+}
+
+#[test]
+fn missing_file_is_named() {
+    refused("no_such_record.toml", &["cannot read"]);
+}
+
+#[test]
+fn unknown_kit_is_refused() {
+    refused("record_nokit.toml", &["kit: 'nokit'"]);
+}
+
+#[test]
+fn short_pfet_names_the_device_and_field() {
+    refused("record_short_pfet.toml", &["device.M11", "l = 0.345 um"]);
+}
+
+#[test]
+fn bad_record_writes_no_view() {
+    let out = std::env::temp_dir().join(format!("torab_bad_record_{}", std::process::id()));
+    let _ = std::fs::remove_dir_all(&out);
+    let result = torab::build::build(&case("record_short_pfet.toml"), &out);
+    assert!(result.is_err());
+    assert!(!out.exists(), "a view was written for a refused record");
+}
+
+#[test]
+fn record_round_trips() {
+    let text = "kit = \"sky130\"\n\n[device.M1]\ntype = \"nfet_01v8_lvt\"\nw = 4.0\nl = 1.0\nfingers = 2\n\n\
+                [capacitor.Cm]\ntype = \"cap_mim_m3_1\"\nunit_w = 10.0\nunit_l = 10.0\nunits = 10\n";
+    let record = Record::parse(text).unwrap();
+    assert_eq!(Record::parse(&record.to_toml()).unwrap(), record);
+}
+
+#[test]
+fn unknown_device_type_is_refused() {
+    let text = "kit = \"sky130\"\n[device.M1]\ntype = \"cap_mim_m3_1\"\nw = 4.0\nl = 1.0\nfingers = 2\n";
+    assert!(Record::parse(text).unwrap_err().to_string().contains("device.M1.type"));
+}

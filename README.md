@@ -1,0 +1,33 @@
+# Torab
+
+Torab is a Rust crate that draws SKY130 layout primitives and builds from them the three-stage AC boosting compensation (ACBC) amplifier of Peng and Sansen, a 1.2 V unity-gain buffer that drives a 200 pF decoupling capacitor. Every cell is written as a SPICE schematic, a GDS layout and a LEF abstract, and every cell is signed off on its own.
+
+## Cells
+
+| cell | contents | ports |
+|---|---|---|
+| `pair` | the pfet_01v8_lvt input pair M11 and M12 (20 fingers of 5/1 um each), ABBA over BAAB with a dummy at each row end, in its own n-well on the common source, inside an n-well ring on TAIL and a p-tap ring on VSS | INN, INP, F1, F2, TAIL, VSS |
+| `ptap_ring` | a p-tap guard ring on VSS around a two-finger nfet_01v8_lvt row with dummies | G, D, VSS |
+| `nwell_ring` | an n-well guard ring on VDD around a two-finger pfet_01v8_lvt row with dummies | G, D, VDD |
+
+The pair's sizes come from the sizing record `designs/acbc.toml`. A record that names a size the kit has no model for, a length or width off the 5 nm grid, or another kit is refused with the file and field named, and no view is written.
+
+## Building
+
+You need Rust (cargo), GNU make and the machine's analog tools: Magic, Netgen, KLayout, ngspice and the SKY130 PDK under `$PDK_ROOT`. The project also needs the `signoff` command, which runs DRC, LVS, extraction, the LEF check and the specification's benches on the built views.
+
+On a fresh machine, build every view:
+
+    make
+
+and run the tests and the sign-off:
+
+    make check
+
+`make` writes `build/cells/NAME.spice`, `build/lef/NAME.lef` and `build/gds/NAME.gds`. The SPICE and LEF views are committed under `cells/` and `lef/`, and sign-off compares them with the fresh build. After a change to the generator, run `make commit-views` and commit the result. GDS files are never committed.
+
+## Sign-off
+
+`signoff/acbc.toml` lists the cells and includes the locked specification `signoff/acbc.limits.toml`. Only a run whose last line is SIGNOFF PASS is signed off. A last line of SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, the project's open items, which CI prints after every run.
+
+The design review of the plan and what covers each of its findings is in `doc/design_review.rst`.
