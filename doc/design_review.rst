@@ -62,3 +62,13 @@ The plan of the amplifier was reviewed once before any design work, by reviewers
      - A row with samples and no corners is sampled at the typical corner only.
      - The offset row names tt, ss and ff.
      - Built in the locked specification, whose offset_sigma row names the three corners. It is measured once the offset bench exists.
+   * - S1
+     - serious
+     - No bench powers the circuit up, so a dead start-up leg passes every row, because each bench starts from a solved operating point. The leg delivers its full current only while the nfet gate line is at 0 V. Left with one nfet diode at 1.08 V, ss and -40 C, the line settles at 0.200 V with 5.6 pA (0.234 V with 21 pA in the other length bin of the native model), far below the 0.45 V of a running reference. At 0 V the leg gives 0.14 uA or 0.71 uA, not the 0.4 uA of the plan. These figures come from the decks of the study "Start-up leg".
+     - The reference must start from a VDD ramp with every node discharged. A transient bench ramps VDD from 0 V, fast and slow, at ss and -40 C and at ff and 125 C, and fails unless Iq and OUT reach their normal values. A fault removes the leg. The leg's length must lie inside one bin of the native model (not on the 0.6 um edge), because at the edge the simulator's compatibility mode picks the bin and the current changes by a factor of five.
+     - Not built yet: the reference, the ramp bench and the leg-removed fault come with the amplifier and stay under ``torab:cell:acbc`` in ``signoff/pending``.
+   * - S2
+     - serious
+     - The 50 dB PSRR row at 10 kHz cannot be met by sizing. With v1 following the supply through Cm, PSRR is 2 pi f Cm / gm1, which is 40.0 dB at tt (12.6 uS, 2.0 pF) and 36.6 dB at ss (9.45 uS, 2.23 pF), both by hand and from the small-signal deck of the study "Supply rejection at 10 kHz". Meeting 50 dB this way needs a unity-gain frequency of 3.2 MHz, which leaves about 32 degrees of phase margin with the planned non-dominant poles, and moving those poles needs about 64 uA in the output stage alone, over the 60 uA limit.
+     - A branch outside the signal path that supplies the ripple current of Cm to v1, or an equivalent structure, sized for 50 dB at every corner, with its phase, offset and current in the budgets.
+     - Still open: the psrr bench and the branch are not built. The stretch row psrr_10k stays in ``signoff/pending`` with this reason.

@@ -31,3 +31,7 @@ and run the tests and the sign-off:
 `signoff/acbc.toml` lists the cells and includes the locked specification `signoff/acbc.limits.toml`. Only a run whose last line is SIGNOFF PASS is signed off. A last line of SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, the project's open items, which CI prints after every run.
 
 The design review of the plan and what covers each of its findings is in `doc/design_review.rst`.
+
+## Studies
+
+The folder `studies/` holds small ngspice decks that check a claim of the plan before the part exists, each with a README that gives its results: the start-up leg of the current reference (`studies/startup`) and the supply rejection at 10 kHz (`studies/psrr`). They load the models from `/opt/pdk`, this machine's `$PDK_ROOT`, and are run by hand with `ngspice -b DECK`.
