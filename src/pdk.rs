@@ -95,50 +95,28 @@ impl Layer {
         }
     }
 
-    /// Routing layers in order, with the cut that lands on each from below.
+    /// Routing layers, lowest first.
     pub const ROUTING: [Layer; 5] = [Layer::Li, Layer::Met1, Layer::Met2, Layer::Met3, Layer::Met4];
 }
 
 /// Design-rule values in nanometres, named after the kit's periphery rules.
 pub mod rule {
-    pub const NWELL_1: i64 = 840;
-    pub const NWELL_2A: i64 = 1270;
-    pub const DIFFTAP_3: i64 = 270;
-    pub const DIFFTAP_8: i64 = 180;
     pub const DIFFTAP_10: i64 = 180;
-    pub const DIFFTAP_11: i64 = 130;
-    pub const POLY_2: i64 = 210;
     pub const POLY_7: i64 = 130;
     pub const POLY_8: i64 = 250;
-    pub const NPC_1: i64 = 270;
+    pub const NPC_ENCLOSURE: i64 = 100;
     pub const NSDM_PSDM_5A: i64 = 125;
-    pub const NSDM_PSDM_1: i64 = 380;
-    pub const LVTN_1A: i64 = 380;
     pub const LVTN_9: i64 = 180;
     pub const LICON_1: i64 = 170;
-    pub const LICON_2: i64 = 170;
     pub const LICON_5C: i64 = 60;
     pub const LICON_7: i64 = 120;
-    pub const LICON_8A: i64 = 80;
-    pub const LICON_11: i64 = 55;
     pub const LICON_14: i64 = 190;
-    pub const LI_1: i64 = 170;
-    pub const LI_3: i64 = 170;
     pub const LI_5: i64 = 80;
     pub const CT_1: i64 = 170;
     pub const CT_2: i64 = 190;
-    pub const M1_1: i64 = 140;
-    pub const M1_2: i64 = 140;
-    pub const M1_5: i64 = 60;
     pub const VIA_1A: i64 = 150;
-    pub const VIA_2: i64 = 170;
     pub const VIA_5A: i64 = 85;
-    pub const M2_1: i64 = 140;
-    pub const M2_2: i64 = 140;
-    pub const M2_5: i64 = 85;
     pub const CAPM_1: i64 = 1000;
-    pub const CAPM_2A: i64 = 840;
-    pub const CAPM_3: i64 = 140;
 }
 
 /// Largest side of one cap_mim_m3_1 unit that the generators draw.

@@ -66,7 +66,7 @@ pub fn contact_row(cell: &mut Cell, y: i64, x0: i64, x1: i64, margin: i64) -> i6
     count
 }
 
-/// Places one via1 with met1 and met2 landing pads around it.
+/// Places one via1; the met1 and met2 around it are drawn by the caller.
 pub fn via1(cell: &mut Cell, x: i64, y: i64) {
     cell.place(Instance::single(VIA1, Transform::shift(x, y)));
 }

@@ -7,8 +7,10 @@ use crate::views::spice::Circuit;
 
 /// Width of a diffusion strip between two gates.
 pub const STRIP: i64 = 500;
-/// Width of every vertical met1 strap and stub.
-pub const STUB: i64 = 320;
+/// Width of every vertical met1 stub, a via1 with its enclosure on both sides.
+pub const STUB: i64 = rule::VIA_1A + 2 * rule::VIA_5A;
+/// Half width of an li1 pad or column over a contact.
+const LI_HALF: i64 = rule::LICON_1 / 2 + rule::LI_5;
 /// Height and pitch of the met2 buses above a row.
 pub const BUS: i64 = 400;
 pub const BUS_PITCH: i64 = 800;
@@ -17,8 +19,9 @@ pub const BUS_GAP: i64 = 900;
 /// Centre of the source bus below the row, in the row's own coordinates.
 pub const SOURCE_BUS_Y: i64 = -1000;
 
-// Gate head, above the diffusion
-const HEAD_CONTACT_Y: i64 = 335;
+// Gate head, above the diffusion. The poly contact sits 250 nm clear of the diffusion,
+// which keeps licon.14 with margin.
+const HEAD_CONTACT_Y: i64 = 250 + rule::LICON_1 / 2;
 const HEAD_TOP: i64 = 500;
 
 /// One row of fingers on shared diffusion. Every active finger belongs to a device, and
@@ -86,6 +89,9 @@ impl RowSpec {
                 return Err(format!("{}: fingers {j} and {} share a drain but not a device", self.name, j + 1));
             }
         }
+        if STRIP < rule::POLY_8 {
+            return Err(format!("{}: end strips are narrower than poly.8", self.name));
+        }
         if self.dummies == 0 {
             return Err(format!("{}: a row needs dummy fingers at both ends", self.name));
         }
@@ -143,10 +149,12 @@ fn add_unit_cells(lib: &mut Library, spec: &RowSpec) -> (String, String) {
     let head = l.max(rule::LICON_1 + 2 * 50);
     finger.add(Layer::Poly, Rect::new(STRIP, -rule::POLY_7, p, w));
     finger.add(Layer::Poly, Rect::new(gate_x - head / 2, w, gate_x - head / 2 + head, w + HEAD_TOP));
-    let npc = head.max(rule::LICON_1 + 200);
-    finger.add(Layer::Npc, Rect::new(gate_x - npc / 2, w + 150, gate_x - npc / 2 + npc, w + 520));
+    let npc = head.max(rule::LICON_1 + 2 * rule::NPC_ENCLOSURE);
+    let npc_y0 = w + HEAD_CONTACT_Y - rule::LICON_1 / 2 - rule::NPC_ENCLOSURE;
+    let npc_y1 = w + HEAD_CONTACT_Y + rule::LICON_1 / 2 + rule::NPC_ENCLOSURE;
+    finger.add(Layer::Npc, Rect::new(gate_x - npc / 2, npc_y0, gate_x - npc / 2 + npc, npc_y1));
     finger.place(Instance::single(LICON_MCON, Transform::shift(gate_x, w + HEAD_CONTACT_Y)));
-    finger.add(Layer::Li, Rect::centred(gate_x, w + HEAD_CONTACT_Y, 330, 330));
+    finger.add(Layer::Li, Rect::centred(gate_x, w + HEAD_CONTACT_Y, 2 * LI_HALF, 2 * LI_HALF));
     finger.add(Layer::Met1, Rect::centred(gate_x, w + HEAD_CONTACT_Y, STUB, STUB));
     lib.add(finger);
 
@@ -155,7 +163,7 @@ fn add_unit_cells(lib: &mut Library, spec: &RowSpec) -> (String, String) {
 
 fn draw_strip_contacts(cell: &mut Cell, x: i64, w: i64) {
     contact_column(cell, x, 0, w, rule::LICON_5C.max(80));
-    cell.add(Layer::Li, Rect::new(x - 165, 85, x + 165, w - 85));
+    cell.add(Layer::Li, Rect::new(x - LI_HALF, 85, x + LI_HALF, w - 85));
     cell.add(Layer::Met1, Rect::new(x - STUB / 2, 105, x + STUB / 2, w - 105));
 }
 
@@ -187,7 +195,7 @@ pub fn row_cell(lib: &mut Library, spec: &RowSpec, circuit: &mut Circuit, counte
     }
 
     // Run each strip to its bus
-    let land = crate::pdk::rule::VIA_1A / 2 + rule::VIA_5A;
+    let land = rule::VIA_1A / 2 + rule::VIA_5A;
     for t in 0..=fingers {
         let x = t as i64 * p + STRIP / 2;
         match spec.strip(t) {
@@ -216,8 +224,9 @@ pub fn row_cell(lib: &mut Library, spec: &RowSpec, circuit: &mut Circuit, counte
             None => {
                 let outward = if f < spec.dummies { f } else { f + 1 };
                 let strip_x = outward as i64 * p + STRIP / 2;
-                cell.add(Layer::Li, Rect::new(strip_x - 165, w - 200, strip_x + 165, head_y + 165));
-                cell.add(Layer::Li, Rect::new(strip_x.min(x) - 165, head_y - 165, strip_x.max(x) + 165, head_y + 165));
+                cell.add(Layer::Li, Rect::new(strip_x - LI_HALF, w - 200, strip_x + LI_HALF, head_y + LI_HALF));
+                let (left, right) = (strip_x.min(x), strip_x.max(x));
+                cell.add(Layer::Li, Rect::new(left - LI_HALF, head_y - LI_HALF, right + LI_HALF, head_y + LI_HALF));
             }
         }
     }
