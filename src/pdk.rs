@@ -104,12 +104,12 @@ pub mod rule {
     pub const DIFFTAP_10: i64 = 180;
     pub const POLY_7: i64 = 130;
     pub const POLY_8: i64 = 250;
-    pub const NPC_ENCLOSURE: i64 = 100;
     pub const NSDM_PSDM_5A: i64 = 125;
     pub const LVTN_9: i64 = 180;
     pub const LICON_1: i64 = 170;
     pub const LICON_5C: i64 = 60;
     pub const LICON_7: i64 = 120;
+    pub const LICON_8: i64 = 50;
     pub const LICON_14: i64 = 190;
     pub const LI_5: i64 = 80;
     pub const CT_1: i64 = 170;

@@ -20,9 +20,14 @@ pub const BUS_GAP: i64 = 900;
 pub const SOURCE_BUS_Y: i64 = -1000;
 
 // Gate head, above the diffusion. The poly contact sits 250 nm clear of the diffusion,
-// which keeps licon.14 with margin.
+// which keeps licon.14 with margin, and npc is drawn 100 nm around it.
 const HEAD_CONTACT_Y: i64 = 250 + rule::LICON_1 / 2;
 const HEAD_TOP: i64 = 500;
+const NPC_MARGIN: i64 = 100;
+
+// Check the fixed dimensions against the rules they must keep
+const _: () = assert!(STRIP >= rule::POLY_8);
+const _: () = assert!(HEAD_CONTACT_Y - rule::LICON_1 / 2 >= rule::LICON_14);
 
 /// One row of fingers on shared diffusion. Every active finger belongs to a device, and
 /// the fingers pair up so that each inner diffusion strip is either a drain of one device
@@ -89,9 +94,6 @@ impl RowSpec {
                 return Err(format!("{}: fingers {j} and {} share a drain but not a device", self.name, j + 1));
             }
         }
-        if STRIP < rule::POLY_8 {
-            return Err(format!("{}: end strips are narrower than poly.8", self.name));
-        }
         if self.dummies == 0 {
             return Err(format!("{}: a row needs dummy fingers at both ends", self.name));
         }
@@ -146,12 +148,12 @@ fn add_unit_cells(lib: &mut Library, spec: &RowSpec) -> (String, String) {
     finger.add(Layer::Diff, Rect::new(0, 0, p, w));
     draw_strip_contacts(&mut finger, mid, w);
     let gate_x = STRIP + l / 2;
-    let head = l.max(rule::LICON_1 + 2 * 50);
+    let head = l.max(rule::LICON_1 + 2 * rule::LICON_8);
     finger.add(Layer::Poly, Rect::new(STRIP, -rule::POLY_7, p, w));
     finger.add(Layer::Poly, Rect::new(gate_x - head / 2, w, gate_x - head / 2 + head, w + HEAD_TOP));
-    let npc = head.max(rule::LICON_1 + 2 * rule::NPC_ENCLOSURE);
-    let npc_y0 = w + HEAD_CONTACT_Y - rule::LICON_1 / 2 - rule::NPC_ENCLOSURE;
-    let npc_y1 = w + HEAD_CONTACT_Y + rule::LICON_1 / 2 + rule::NPC_ENCLOSURE;
+    let npc = head.max(rule::LICON_1 + 2 * NPC_MARGIN);
+    let npc_y0 = w + HEAD_CONTACT_Y - rule::LICON_1 / 2 - NPC_MARGIN;
+    let npc_y1 = w + HEAD_CONTACT_Y + rule::LICON_1 / 2 + NPC_MARGIN;
     finger.add(Layer::Npc, Rect::new(gate_x - npc / 2, npc_y0, gate_x - npc / 2 + npc, npc_y1));
     finger.place(Instance::single(LICON_MCON, Transform::shift(gate_x, w + HEAD_CONTACT_Y)));
     finger.add(Layer::Li, Rect::centred(gate_x, w + HEAD_CONTACT_Y, 2 * LI_HALF, 2 * LI_HALF));
@@ -162,7 +164,7 @@ fn add_unit_cells(lib: &mut Library, spec: &RowSpec) -> (String, String) {
 }
 
 fn draw_strip_contacts(cell: &mut Cell, x: i64, w: i64) {
-    contact_column(cell, x, 0, w, rule::LICON_5C.max(80));
+    contact_column(cell, x, 0, w, rule::LICON_5C.max(rule::LI_5));
     cell.add(Layer::Li, Rect::new(x - LI_HALF, 85, x + LI_HALF, w - 85));
     cell.add(Layer::Met1, Rect::new(x - STUB / 2, 105, x + STUB / 2, w - 105));
 }
