@@ -35,6 +35,10 @@ impl Rect {
         self.width() * self.height()
     }
 
+    pub fn perimeter(&self) -> i64 {
+        2 * (self.width() + self.height())
+    }
+
     pub fn centre(&self) -> (i64, i64) {
         ((self.x0 + self.x1) / 2, (self.y0 + self.y1) / 2)
     }

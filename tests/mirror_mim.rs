@@ -61,7 +61,7 @@ fn mirror_cells_list_every_gate_of_their_layout() {
                 in_layout += shapes.iter().filter(|(l, d)| *l == Layer::Diff && poly.overlaps(d)).count();
             }
         }
-        let mos = built.circuit.elements.iter().filter(|e| matches!(e.part, Part::Mos(_))).count();
+        let mos = built.circuit.elements.iter().filter(|e| matches!(e.part, Part::Mos(..))).count();
         let named = |prefix: &str| built.circuit.elements.iter().filter(|e| e.name.starts_with(prefix)).count() as i64;
         println!("{name}: {in_layout} gates in the layout, {mos} in the schematic");
         assert_eq!(in_layout, mos);

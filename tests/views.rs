@@ -79,7 +79,7 @@ fn pair_schematic_lists_every_gate_of_its_layout() {
     let in_layout = gates(&cell);
     let mut in_schematic = BTreeMap::new();
     for element in &cell.circuit.elements {
-        if let Part::Mos(device) = element.part {
+        if let Part::Mos(device, _) = element.part {
             *in_schematic.entry((device.w, device.l)).or_insert(0) += 1;
         }
     }
@@ -94,8 +94,13 @@ fn pair_schematic_lists_every_gate_of_its_layout() {
     assert_eq!((count("M11_"), count("M12_"), count("DUMMY_")), (fingers, fingers, 4));
     let spice = cell.circuit.to_spice();
     let size = format!("w={} l={}", m11.finger_width() as f64 / 1000.0, m11.l as f64 / 1000.0);
-    assert!(spice.contains(&format!("XM11_1 F1 INN TAIL TAIL sky130_fd_pr__pfet_01v8_lvt {size}\n")), "{spice}");
-    assert!(spice.contains(&format!("XDUMMY_1 F1 TAIL TAIL TAIL sky130_fd_pr__pfet_01v8_lvt {size}\n")), "{spice}");
+
+    // Strips of 0.5 by 10 um: 2.5 um2 and 10.5 um for a finger's half, 5 um2 and 21 um for a whole end strip
+    assert_eq!(m11.finger_width(), 10_000);
+    let inner = "ad=2.5 as=2.5 pd=10.5 ps=10.5";
+    let outer = "ad=2.5 as=5 pd=10.5 ps=21";
+    assert!(spice.contains(&format!("XM11_1 F1 INN TAIL TAIL sky130_fd_pr__pfet_01v8_lvt {size} {inner}\n")), "{spice}");
+    assert!(spice.contains(&format!("XDUMMY_1 F1 TAIL TAIL TAIL sky130_fd_pr__pfet_01v8_lvt {size} {outer}\n")), "{spice}");
 }
 
 #[test]

@@ -1,5 +1,6 @@
 // ACBC amplifier schematic
 
+use crate::cells::row::Strips;
 use crate::sizing::Record;
 use crate::views::spice::Circuit;
 
@@ -39,14 +40,19 @@ pub fn schematic(record: &Record) -> Result<Circuit, String> {
         circuit.cell(name, cell, &[&plates[0], &plates[1]]);
     }
 
-    // Every other device, one instance for each finger
+    // Every other device, one instance for each finger, its junctions those of a row of its own
+    // with a drain at the left end. The group cells will draw these fingers with dummies at the
+    // row ends. A dummy's half of an end strip stays on that strip's net, so the total on each
+    // net of the device is the same, and only the rail gains the dummies' outer strips.
     for (name, device) in &record.devices {
         if IN_PRIMITIVES.contains(&name.as_str()) {
             continue;
         }
         let pins = nets(name)?;
+        let strips = Strips::of(device);
         for finger in 1..=device.fingers {
-            circuit.finger(&format!("{name}_{finger}"), device, [&pins[0], &pins[1], &pins[2], &pins[3]]);
+            let junctions = strips.junctions(finger as usize - 1, finger % 2 == 1);
+            circuit.finger(&format!("{name}_{finger}"), device, [&pins[0], &pins[1], &pins[2], &pins[3]], junctions);
         }
     }
     Ok(circuit)

@@ -3,7 +3,7 @@
 use crate::cells::{contact_column, via1, LICON_MCON};
 use crate::geometry::{Cell, Instance, Library, Rect, Transform};
 use crate::pdk::{rule, Device, Layer};
-use crate::views::spice::Circuit;
+use crate::views::spice::{Circuit, Junctions};
 
 /// Width of a diffusion strip between two gates.
 pub const STRIP: i64 = 500;
@@ -56,6 +56,62 @@ pub enum Strip {
     Drain(usize),
 }
 
+/// The diffusion strips of a row of equal fingers. Strip t lies left of finger t, and strip
+/// `fingers` closes the row on the right.
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+pub struct Strips {
+    pub fingers: usize,
+    pub width: i64,
+    pub pitch: i64,
+}
+
+/// One diffusion strip as the layout draws it, and the number of fingers that share it.
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+pub struct DiffusionStrip {
+    pub rect: Rect,
+    pub fingers: i64,
+}
+
+impl DiffusionStrip {
+    /// Area that one of its fingers takes, in square nanometres.
+    pub fn area_share(&self) -> i64 {
+        self.rect.area() / self.fingers
+    }
+
+    /// Perimeter that one of its fingers takes, in nanometres. The whole outline counts, gate
+    /// edges included, because that is how Magic extracts pd and ps.
+    pub fn perimeter_share(&self) -> i64 {
+        self.rect.perimeter() / self.fingers
+    }
+}
+
+impl Strips {
+    /// A device's own fingers as one row at its finger pitch.
+    pub fn of(device: &Device) -> Strips {
+        Strips { fingers: device.fingers as usize, width: device.finger_width(), pitch: device.l + STRIP }
+    }
+
+    /// Strip t: the end strips belong to one finger, every inner strip to two.
+    pub fn strip(&self, t: usize) -> DiffusionStrip {
+        assert!(t <= self.fingers, "strip {t} of a row of {} fingers", self.fingers);
+        let x = t as i64 * self.pitch;
+        let fingers = if t == 0 || t == self.fingers { 1 } else { 2 };
+        DiffusionStrip { rect: Rect::new(x, 0, x + STRIP, self.width), fingers }
+    }
+
+    /// Drain and source junctions of finger f, whose drain is the strip on its left or on its right.
+    pub fn junctions(&self, f: usize, drain_on_left: bool) -> Junctions {
+        let (left, right) = (self.strip(f), self.strip(f + 1));
+        let (drain, source) = if drain_on_left { (left, right) } else { (right, left) };
+        Junctions {
+            drain_area: drain.area_share(),
+            source_area: source.area_share(),
+            drain_perimeter: drain.perimeter_share(),
+            source_perimeter: source.perimeter_share(),
+        }
+    }
+}
+
 impl RowSpec {
     pub fn finger_count(&self) -> usize {
         self.pattern.len() + 2 * self.dummies
@@ -67,6 +123,10 @@ impl RowSpec {
 
     pub fn finger_width(&self) -> i64 {
         self.device.finger_width()
+    }
+
+    pub fn strips(&self) -> Strips {
+        Strips { fingers: self.finger_count(), width: self.finger_width(), pitch: self.pitch() }
     }
 
     /// Length of the diffusion.
@@ -134,18 +194,20 @@ fn add_unit_cells(lib: &mut Library, spec: &RowSpec) -> (String, String) {
     let l = spec.device.l;
     let p = spec.pitch();
     let mid = STRIP / 2;
+    let first = spec.strips().strip(0).rect;
+    let next = spec.strips().strip(1).rect;
 
     // Strip alone: diffusion with its contact column
     let strip_name = format!("{}_strip", spec.name);
     let mut strip = Cell::new(&strip_name);
-    strip.add(Layer::Diff, Rect::new(0, 0, STRIP, w));
+    strip.add(Layer::Diff, first);
     draw_strip_contacts(&mut strip, mid, w);
     lib.add(strip);
 
     // Finger: a strip and the gate to its right, with the gate contact above the diffusion
     let finger_name = format!("{}_finger", spec.name);
     let mut finger = Cell::new(&finger_name);
-    finger.add(Layer::Diff, Rect::new(0, 0, p, w));
+    finger.add(Layer::Diff, Rect::new(first.x0, first.y0, next.x0, first.y1));
     draw_strip_contacts(&mut finger, mid, w);
     let gate_x = STRIP + l / 2;
     let head = l.max(rule::LICON_1 + 2 * rule::LICON_8);
@@ -176,11 +238,12 @@ pub fn row_cell(lib: &mut Library, spec: &RowSpec, circuit: &mut Circuit, counte
     let w = spec.finger_width();
     let p = spec.pitch();
     let fingers = spec.finger_count();
+    let strips = spec.strips();
     let mut cell = Cell::new(&spec.name);
 
     // Place the fingers as one array and the last strip beside it
     cell.place(Instance::array(&finger_name, Transform::shift(0, 0), fingers as i64, 1, p, 0));
-    cell.place(Instance::single(&strip_name, Transform::shift(fingers as i64 * p, 0)));
+    cell.place(Instance::single(&strip_name, Transform::shift(strips.strip(fingers).rect.x0, 0)));
 
     // Cover the row with implant, threshold adjust and well
     let diff = Rect::new(0, 0, spec.length(), w);
@@ -199,7 +262,7 @@ pub fn row_cell(lib: &mut Library, spec: &RowSpec, circuit: &mut Circuit, counte
     // Run each strip to its bus
     let land = rule::VIA_1A / 2 + rule::VIA_5A;
     for t in 0..=fingers {
-        let x = t as i64 * p + STRIP / 2;
+        let (x, _) = strips.strip(t).rect.centre();
         match spec.strip(t) {
             Strip::Source => {
                 cell.add(Layer::Met1, Rect::new(x - STUB / 2, SOURCE_BUS_Y - land, x + STUB / 2, 200));
@@ -241,6 +304,7 @@ pub fn row_cell(lib: &mut Library, spec: &RowSpec, circuit: &mut Circuit, counte
             (Strip::Drain(device), _) | (_, Strip::Drain(device)) => Some(device),
             _ => None,
         };
+        let junctions = strips.junctions(f, matches!(left, Strip::Drain(_)));
         match (spec.finger(f), drain) {
             (Some(device), Some(drain_device)) => {
                 assert_eq!(device, drain_device, "finger {f} drains into another device");
@@ -248,14 +312,14 @@ pub fn row_cell(lib: &mut Library, spec: &RowSpec, circuit: &mut Circuit, counte
                 let name = format!("{}_{}", spec.device_names[device], counters[device]);
                 let drain_net = &spec.bus_nets[spec.drain_bus[device]];
                 let gate_net = &spec.bus_nets[spec.gate_bus[device]];
-                circuit.finger(&name, &spec.device, [drain_net, gate_net, source, source]);
+                circuit.finger(&name, &spec.device, [drain_net, gate_net, source, source], junctions);
             }
             (None, Some(drain_device)) => {
                 let index = counters.len() - 1;
                 counters[index] += 1;
                 let name = format!("DUMMY_{}", counters[index]);
                 let drain_net = &spec.bus_nets[spec.drain_bus[drain_device]];
-                circuit.finger(&name, &spec.device, [drain_net, source, source, source]);
+                circuit.finger(&name, &spec.device, [drain_net, source, source, source], junctions);
             }
             (None, None) => {}
             (Some(_), None) => panic!("finger {f} has no drain"),

@@ -17,14 +17,24 @@ pub fn check_view_size(name: &str, bytes: u64) -> Result<(), String> {
 
 /// Formats nanometres as micrometres with no trailing zeros.
 pub fn um(nm: i64) -> String {
-    let sign = if nm < 0 { "-" } else { "" };
-    let nm = nm.abs();
-    let whole = nm / 1000;
-    let frac = nm % 1000;
+    decimal(nm, 3)
+}
+
+/// Formats square nanometres as square micrometres with no trailing zeros.
+pub fn um2(nm2: i64) -> String {
+    decimal(nm2, 6)
+}
+
+fn decimal(value: i64, digits: u32) -> String {
+    let sign = if value < 0 { "-" } else { "" };
+    let scale = 10i64.pow(digits);
+    let value = value.abs();
+    let whole = value / scale;
+    let frac = value % scale;
     if frac == 0 {
         format!("{sign}{whole}")
     } else {
-        let digits = format!("{frac:03}");
+        let digits = format!("{frac:0width$}", width = digits as usize);
         format!("{sign}{whole}.{}", digits.trim_end_matches('0'))
     }
 }

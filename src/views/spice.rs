@@ -3,12 +3,21 @@
 use std::fmt::Write as _;
 
 use crate::pdk::{Device, DeviceKind, MimCap};
-use crate::views::um;
+use crate::views::{um, um2};
+
+/// Drain and source junctions of one transistor: areas in square nanometres, perimeters in nanometres.
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+pub struct Junctions {
+    pub drain_area: i64,
+    pub source_area: i64,
+    pub drain_perimeter: i64,
+    pub source_perimeter: i64,
+}
 
 #[derive(Clone, Debug, PartialEq)]
 pub enum Part {
     /// A transistor finger: nets are drain, gate, source and bulk.
-    Mos(Device),
+    Mos(Device, Junctions),
     /// One cap_mim_m3_1 unit: nets are the top plate, then the bottom plate.
     Mim(MimCap),
     /// An instance of another cell of the project, nets in the order of its ports.
@@ -41,12 +50,12 @@ impl Circuit {
     }
 
     /// Adds one finger of a device as its own instance.
-    pub fn finger(&mut self, name: &str, device: &Device, nets: [&str; 4]) {
+    pub fn finger(&mut self, name: &str, device: &Device, nets: [&str; 4], junctions: Junctions) {
         let finger = Device { w: device.finger_width(), fingers: 1, ..*device };
         self.elements.push(Element {
             name: name.to_string(),
             nets: nets.iter().map(|n| n.to_string()).collect(),
-            part: Part::Mos(finger),
+            part: Part::Mos(finger, junctions),
         });
     }
 
@@ -75,15 +84,19 @@ impl Circuit {
         let _ = writeln!(text, ".subckt {} {}", self.name, self.ports.join(" "));
         for element in &self.elements {
             match &element.part {
-                Part::Mos(device) => {
+                Part::Mos(device, junctions) => {
                     let _ = writeln!(
                         text,
-                        "X{} {} {} w={} l={}",
+                        "X{} {} {} w={} l={} ad={} as={} pd={} ps={}",
                         element.name,
                         element.nets.join(" "),
                         device.kind.model(),
                         um(device.w),
-                        um(device.l)
+                        um(device.l),
+                        um2(junctions.drain_area),
+                        um2(junctions.source_area),
+                        um(junctions.drain_perimeter),
+                        um(junctions.source_perimeter)
                     );
                 }
                 Part::Cell(cell) => {
