@@ -6,6 +6,7 @@ RECORD := designs/acbc.toml
 TARGETS := designs/targets.toml
 TABLES := $(wildcard designs/gmid/*.tsv)
 CONFIGS := signoff/acbc.toml
+JUNCTION_CELLS := ptap_ring nwell_ring pair sinks load
 
 # Stop when a committed view that a target simulates differs from its fresh build
 define fresh
@@ -17,7 +18,7 @@ define fresh
 	done
 endef
 
-.PHONY: all record views commit-views tables test check check-layout op-table loop-report stretch-report datasheet clean
+.PHONY: all record views commit-views tables test check check-layout check-junctions op-table loop-report stretch-report datasheet clean
 
 all: views
 
@@ -46,7 +47,7 @@ test:
 	$(CARGO) test --locked
 	python3 doc/plots/test_plots.py
 
-check: test views check-layout op-table loop-report stretch-report
+check: test views check-layout check-junctions op-table loop-report stretch-report
 	@for config in $(CONFIGS); do \
 		echo "signoff run $$config"; \
 		signoff run $$config || exit 1; \
@@ -70,6 +71,17 @@ check-layout: views
 		exit 2; \
 	fi
 	"$(PYTHON_EXE)" checks/layout_check.py --expect checks/layout.toml --gds build/gds --lef build/lef
+
+# Junctions of every primitive's schematic against Magic's extraction of its layout, net by net.
+# An old extracted netlist is removed first, so that a failed extraction cannot pass.
+check-junctions: views
+	@for cell in $(JUNCTION_CELLS); do rm -f "build/extracted/$$cell.spice"; done
+	signoff extract signoff/acbc.toml $(JUNCTION_CELLS)
+	@status=0; \
+	for cell in $(JUNCTION_CELLS); do \
+		$(TORAB) junctions --schematic "build/cells/$$cell.spice" --extracted "build/extracted/$$cell.spice" || status=1; \
+	done; \
+	exit $$status
 
 # Operating point of the amplifier's schematic at 18 points, written to doc/operating-point.md
 op-table: views

@@ -13,6 +13,7 @@ const USAGE: &str = "usage: torab build [--record FILE] [--out DIR]
        torab loop-figures [--dir DIR]
        torab loop-report [--record FILE] [--targets FILE] [--tables DIR] [--loop DIR] [--broken DIR] [--op DIR] [--out FILE]
        torab stretch-report [--record FILE] [--targets FILE] [--op DIR] [--step DIR] [--noise DIR] [--no-cx DIR] [--out FILE]
+       torab junctions --schematic FILE --extracted FILE
        torab report paper";
 
 const RECORD_HEADER: &str = "# Sizing record of the ACBC amplifier
@@ -31,6 +32,7 @@ fn main() -> ExitCode {
         Some("loop-figures") => loop_figures(&args[1..]),
         Some("loop-report") => loop_report(&args[1..]),
         Some("stretch-report") => stretch_report(&args[1..]),
+        Some("junctions") => junctions(&args[1..]),
         Some("report") if args.get(1).map(String::as_str) == Some("paper") && args.len() == 2 => {
             print!("{}", paper::report());
             Ok(())
@@ -253,4 +255,25 @@ fn stretch_report(args: &[String]) -> Result<(), String> {
     print!("{text}");
     println!("wrote {}", out.display());
     Ok(())
+}
+
+/// Junction areas and perimeters of a cell's schematic against its extracted netlist, net by net.
+fn junctions(args: &[String]) -> Result<(), String> {
+    let mut known = [("--schematic", PathBuf::new()), ("--extracted", PathBuf::new())];
+    options(args, &mut known)?;
+    for (name, path) in &known {
+        if path.as_os_str().is_empty() {
+            return Err(format!("{name} is missing\n{USAGE}"));
+        }
+    }
+    let (schematic, extracted) = (&known[0].1, &known[1].1);
+    println!("junctions of {} against {}", schematic.display(), extracted.display());
+    let comparison = torab::junctions::check(schematic, extracted)?;
+    print!("{}", comparison.report());
+    if comparison.passed() {
+        println!("every net within {} %", torab::junctions::LIMIT_PERCENT);
+        Ok(())
+    } else {
+        Err(comparison.failures.join("; "))
+    }
 }
