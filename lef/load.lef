@@ -4,13 +4,13 @@ DIVIDERCHAR "/" ;
 MACRO load ; 
     CLASS BLOCK  ;
     ORIGIN 0.000 0.000 ;
-    SIZE 58.260 BY 14.315 ;
+    SIZE 76.260 BY 11.640 ;
     PIN N1A 
         DIRECTION INOUT ; 
         USE SIGNAL ; 
         PORT 
             LAYER met2 ;
-                RECT 57.460 11.735 58.260 12.135 ; 
+                RECT 75.460 9.060 76.260 9.460 ; 
         END 
     END N1A 
     PIN V1 
@@ -18,7 +18,7 @@ MACRO load ;
         USE SIGNAL ; 
         PORT 
             LAYER met2 ;
-                RECT 57.460 12.535 58.260 12.935 ; 
+                RECT 75.460 9.860 76.260 10.260 ; 
         END 
     END V1 
     PIN VDD 
@@ -26,21 +26,21 @@ MACRO load ;
         USE POWER ; 
         PORT 
             LAYER met1 ;
-                RECT 0.180 0.180 57.080 0.680 ; 
-                RECT 0.180 13.635 57.080 14.135 ; 
-                RECT 0.180 0.680 0.680 13.635 ; 
-                RECT 56.580 0.680 57.080 13.635 ; 
+                RECT 0.180 0.180 75.080 0.680 ; 
+                RECT 0.180 10.960 75.080 11.460 ; 
+                RECT 0.180 0.680 0.680 10.960 ; 
+                RECT 74.580 0.680 75.080 10.960 ; 
             LAYER met2 ;
-                RECT 57.460 1.380 58.260 1.780 ; 
+                RECT 75.460 1.380 76.260 1.780 ; 
         END 
     END VDD 
     OBS 
         LAYER li1 ;
-            RECT 0.180 0.180 57.080 14.135 ; 
+            RECT 0.180 0.180 75.080 11.460 ; 
         LAYER met1 ;
-            RECT 1.470 1.420 55.790 12.895 ; 
+            RECT 1.470 1.420 73.790 10.220 ; 
         LAYER met2 ;
-            RECT 0.180 1.380 57.460 12.935 ; 
+            RECT 0.180 1.380 75.460 10.260 ; 
     END 
 END load 
 END LIBRARY 

@@ -257,7 +257,7 @@ fn targets_that_cannot_be_read_are_refused() {
     let text = std::fs::read_to_string(root().join("designs/targets.toml")).unwrap();
     let garbled = Targets::parse(&text.replace("[goal]", "[goal")).unwrap_err();
     println!("{garbled}");
-    let no_point = Targets::parse(&text.replace("{ corner = \"ff\", temp = 125, vdd = 1.08, scale = 0.878 },", "")).unwrap_err();
+    let no_point = Targets::parse(&text.replace("{ corner = \"ff\", temp = 125, vdd = 1.08, scale = 0.959 },", "")).unwrap_err();
     println!("{no_point}");
     assert!(no_point.contains("no point at ff, 125 C, 1.08 V"));
     let unknown = Targets::parse(&text.replace("[mim]", "[mim]\nunit_color = 1")).unwrap_err();
@@ -377,4 +377,51 @@ fn record_is_refused_just_past_its_least_gain_margin() {
     let message = check(&record, &tables, &targets).unwrap_err();
     println!("{message}");
     assert!(message.contains("gain margin"), "{message}");
+}
+
+#[test]
+fn record_keeps_at_most_twelve_finger_sizes() {
+    let (record, tables, targets) = (record(), tables(), targets());
+    let sizes = design::finger_sizes(&record);
+    for (model, w, l) in &sizes {
+        println!("{model} {w}/{l} nm");
+    }
+    assert!(sizes.len() <= targets.goal.max_finger_sizes, "{} finger sizes", sizes.len());
+    assert_eq!(targets.goal.max_finger_sizes, 12);
+
+    // One finger more than the goal is refused with its count
+    let mut over = record.clone();
+    while design::finger_sizes(&over).len() <= targets.goal.max_finger_sizes {
+        let extra = design::finger_sizes(&over).len();
+        let device = torab::pdk::Device::new(torab::pdk::DeviceKind::Nfet01v8Lvt, 1.0 + 0.05 * extra as f64, 3.0, 1).unwrap();
+        over.devices.insert(format!("MEXTRA{extra}"), device);
+    }
+    let refusal = design::check(&over, &tables, &targets).unwrap_err();
+    println!("{refusal}");
+    assert!(refusal.contains(&format!("{} distinct finger sizes, over 12", targets.goal.max_finger_sizes + 1)));
+    assert!(design::check(&record, &tables, &targets).is_ok());
+}
+
+#[test]
+fn shared_fingers_repeat_their_host() {
+    let record = record();
+    for (guest, host) in [("M17", "MBP"), ("M18", "MBP"), ("Ma1", "MBP"), ("Mx", "M15"), ("My", "M15"), ("MN1", "Mi0"), ("MN2", "Mi0"), ("MPD", "Mi0"), ("MRC", "MR")] {
+        let (g, h) = (record.device(guest).unwrap(), record.device(host).unwrap());
+        println!("{guest} {}/{} nm x {}, {host} {}/{} nm", g.finger_width(), g.l, g.fingers, h.finger_width(), h.l);
+        assert_eq!((g.kind, g.finger_width(), g.l), (h.kind, h.finger_width(), h.l), "{guest} is not on {host}'s finger");
+    }
+}
+
+#[test]
+fn a_group_on_a_finger_of_another_length_is_refused() {
+    let text = std::fs::read_to_string(root().join("designs/targets.toml")).unwrap();
+    let moved = text.replace("load = { l = 4.0, gm_id = 16.0, finger_of = \"MBP\" }", "load = { l = 2.0, gm_id = 16.0, finger_of = \"MBP\" }");
+    assert_ne!(moved, text);
+    let targets = Targets::parse(&moved).unwrap();
+    let refusal = design::size(&targets, &tables()).unwrap_err();
+    println!("{refusal}");
+    assert!(refusal.contains("M17: the group's L of 2 um is not the L of MBP, 4 um"));
+    let missing = text.replace("finger_of = \"MBP\" }", "finger_of = \"MNONE\" }");
+    let refusal = design::size(&Targets::parse(&missing).unwrap(), &tables()).unwrap_err();
+    assert!(refusal.contains("no device MNONE"), "{refusal}");
 }

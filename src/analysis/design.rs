@@ -72,6 +72,7 @@ pub struct Goal {
     pub iq_max_ua: f64,
     pub r2_min_mohm: f64,
     pub c2_max_pf: f64,
+    pub max_finger_sizes: usize,
 }
 
 #[derive(Clone, Debug, Deserialize, PartialEq)]
@@ -86,6 +87,7 @@ pub struct Currents {
     pub boost_ua: f64,
     pub output_ua: f64,
     pub a2h: f64,
+    pub ncas_ua: f64,
 }
 
 #[derive(Clone, Debug, Deserialize, PartialEq)]
@@ -109,6 +111,8 @@ pub struct Group {
     pub gm_id: Option<f64>,
     pub w: Option<f64>,
     pub finger_w: Option<f64>,
+    /// A device sized before this group, whose finger the group repeats
+    pub finger_of: Option<String>,
 }
 
 impl Targets {
@@ -295,6 +299,39 @@ impl Builder<'_> {
         self.add(name, device, nets, current_ua);
         Ok(())
     }
+
+    /// One device on the finger of a device already sized, with as many fingers as the width
+    /// at the group's gm/Id asks for.
+    fn on_finger(&mut self, name: &str, host: &str, group: &Group, gm_id: f64, current_ua: f64, nets: [&str; 4]) -> Result<(), String> {
+        let host_device = *self.record.devices.get(host).ok_or_else(|| format!("{name}: no device {host} to take the finger of"))?;
+        if host_device.l != (group.l * 1000.0).round() as i64 {
+            return Err(format!("{name}: the group's L of {} um is not the L of {host}, {} um", group.l, um(host_device.l)));
+        }
+        let density = self.tables.of(host_device.kind)?.current_for_gm_id("tt", 27, host_device.l, gm_id)?;
+        let finger = um(host_device.finger_width());
+        let fingers = (current_ua * 1e-6 / density / finger).round().max(1.0) as i64;
+        let device = Device::new(host_device.kind, finger * fingers as f64, um(host_device.l), fingers).map_err(|e| format!("{name}: {e}"))?;
+        self.add(name, device, nets, current_ua);
+        Ok(())
+    }
+
+    /// A device of a group: on its host's finger when the group names one, else at its own width.
+    fn member(&mut self, name: &str, kind: DeviceKind, group: &Group, gm_id: f64, current_ua: f64, nets: [&str; 4]) -> Result<(), String> {
+        match &group.finger_of {
+            Some(host) => self.on_finger(name, host, group, gm_id, current_ua, nets),
+            None => self.single(name, kind, group.l, gm_id, current_ua, nets),
+        }
+    }
+}
+
+/// Every distinct finger of a record: type, finger width and length. Each costs a finger cell
+/// of about 1 KB in the amplifier's GDS.
+pub fn finger_sizes(record: &Record) -> std::collections::BTreeSet<(String, i64, i64)> {
+    record
+        .devices
+        .values()
+        .map(|device| (device.kind.model().to_string(), device.finger_width(), device.l))
+        .collect()
 }
 
 /// Sizes every device of the signal path and its bias diodes, and checks the result.
@@ -311,6 +348,21 @@ pub fn size(targets: &Targets, tables: &Tables) -> Result<Sized, String> {
         tables,
     };
     let (n, p) = (DeviceKind::Nfet01v8Lvt, DeviceKind::Pfet01v8Lvt);
+
+    // Place the reference, its start-up leg and the nbias feed as given, because later groups
+    // repeat their fingers
+    for (name, fixed) in &targets.fixed {
+        let kind = DeviceKind::parse(&fixed.kind)
+            .filter(|kind| kind.is_mos())
+            .ok_or_else(|| format!("fixed.{name}.type: unknown transistor type '{}'", fixed.kind))?;
+        let device = Device::new(kind, fixed.w, fixed.l, fixed.fingers).map_err(|e| format!("fixed.{name}: {e}"))?;
+        let nets = [fixed.nets[0].as_str(), fixed.nets[1].as_str(), fixed.nets[2].as_str(), fixed.nets[3].as_str()];
+        builder.record.devices.insert(name.clone(), device);
+        builder.record.nets.insert(name.clone(), nets.iter().map(|n| n.to_string()).collect());
+        if let Some(current) = fixed.id_ua {
+            builder.record.currents_ua.insert(name.clone(), current);
+        }
+    }
 
     // Bias the tail, the second stage and the ac path from pbias
     let group = targets.group("pbias")?;
@@ -344,13 +396,13 @@ pub fn size(targets: &Targets, tables: &Tables) -> Result<Sized, String> {
 
     // Cascodes, injection devices and the load mirror
     let group = targets.group("cascode")?;
-    builder.single("M15", n, group.l, targets.gm_id("cascode")?, fold, ["n1a", "ncas", "f1", "VSS"])?;
-    builder.single("M16", n, group.l, targets.gm_id("cascode")?, fold, ["v1", "ncas", "f2", "VSS"])?;
+    builder.member("M15", n, group, targets.gm_id("cascode")?, fold, ["n1a", "ncas", "f1", "VSS"])?;
+    builder.member("M16", n, group, targets.gm_id("cascode")?, fold, ["v1", "ncas", "f2", "VSS"])?;
     let group = targets.group("inject")?;
-    builder.single("Mx", n, group.l, targets.gm_id("inject")?, inject, ["v1", "ncas", "xs", "VSS"])?;
-    builder.single("My", n, group.l, targets.gm_id("inject")?, inject, ["n1a", "ncas", "ys", "VSS"])?;
+    builder.member("Mx", n, group, targets.gm_id("inject")?, inject, ["v1", "ncas", "xs", "VSS"])?;
+    builder.member("My", n, group, targets.gm_id("inject")?, inject, ["n1a", "ncas", "ys", "VSS"])?;
     let group = targets.group("load")?;
-    builder.single("M17", p, group.l, targets.gm_id("load")?, fold + inject, ["n1a", "n1a", "VDD", "VDD"])?;
+    builder.member("M17", p, group, targets.gm_id("load")?, fold + inject, ["n1a", "n1a", "VDD", "VDD"])?;
     let m17 = builder.record.devices["M17"];
     builder.add("M18", m17, ["v1", "n1a", "VDD", "VDD"], fold + inject);
 
@@ -365,7 +417,7 @@ pub fn size(targets: &Targets, tables: &Tables) -> Result<Sized, String> {
     let inverter = builder.record.currents_ua["Mi0"];
     let ia = builder.record.currents_ua["Ma"];
     let group = targets.group("boost_diode")?;
-    builder.single("Ma1", p, group.l, targets.gm_id("boost_diode")?, ia - ia0, ["va", "va", "VDD", "VDD"])?;
+    builder.member("Ma1", p, group, targets.gm_id("boost_diode")?, ia - ia0, ["va", "va", "VDD", "VDD"])?;
 
     // Inverter and feed-forward device, the output current a finger ratio of the inverter's
     let group = targets.group("inverter")?;
@@ -412,12 +464,13 @@ pub fn size(targets: &Targets, tables: &Tables) -> Result<Sized, String> {
     };
 
     // Trade pair area for headroom: a wide pair sits lower at ff and 125 C and squeezes the pair
-    // and its sink, so step down until the cascode bias finds 0.1 V for every device
+    // and its sink, so step down until every device keeps 0.1 V with the given cascode bias
     let mut chosen = None;
     let mut fingers = offset_fingers;
     while fingers >= PAIR_MIN_FINGERS {
         set_pair(&mut builder, p, finger_w, group.l, fingers, tail, unit)?;
-        let (ncas_current, least, worst) = best_cascode_bias(&mut builder.record, tables, &conditions);
+        let ncas_current = current.ncas_ua;
+        let (least, worst) = cascode_bias_margin(&mut builder.record, tables, &conditions, ncas_current);
         let sigma = offset_of(&builder.record, tables, targets, &tt)?;
         if under_headroom(&[(worst.clone(), least)], targets.goal.headroom_v).is_empty() && sigma <= targets.goal.offset_sigma_max_mv {
             let _ = writeln!(
@@ -438,21 +491,7 @@ pub fn size(targets: &Targets, tables: &Tables) -> Result<Sized, String> {
     };
     builder.record.currents_ua.insert("MBC".into(), (ncas_current * 1e6).round() / 1e6);
 
-    // Reference, start-up leg and the nbias feed as given, and the feed of the ncas diode
-    // scaled from the reference's pfet
-    for (name, fixed) in &targets.fixed {
-        let kind = DeviceKind::parse(&fixed.kind)
-            .filter(|kind| kind.is_mos())
-            .ok_or_else(|| format!("fixed.{name}.type: unknown transistor type '{}'", fixed.kind))?;
-        let device = Device::new(kind, fixed.w, fixed.l, fixed.fingers).map_err(|e| format!("fixed.{name}: {e}"))?;
-        let nets = [fixed.nets[0].as_str(), fixed.nets[1].as_str(), fixed.nets[2].as_str(), fixed.nets[3].as_str()];
-        builder.record.devices.insert(name.clone(), device);
-        builder.record.nets.insert(name.clone(), nets.iter().map(|n| n.to_string()).collect());
-        if let Some(current) = fixed.id_ua {
-            builder.record.currents_ua.insert(name.clone(), current);
-        }
-    }
-    // The feed repeats MP2's finger, because the kit's models are binned by finger width and a
+    // Scale the feed of the ncas diode from the reference's pfet. The feed repeats MP2's finger, because the kit's models are binned by finger width and a
     // wider finger carries a different current density in weak inversion
     let reference_pfet = builder.record.device("MP2").map_err(|e| format!("{e} (the targets give no fixed MP2)"))?;
     let feed_fingers = (reference_pfet.fingers as f64 * ncas_current / current.reference_ua).round().max(1.0) as i64;
@@ -518,31 +557,23 @@ fn offset_of(record: &Record, tables: &Tables, targets: &Targets, tt: &Condition
     Ok(offset_budget(&point, targets)?.last().expect("total").1)
 }
 
-/// The ncas diode current, from 0.25 uA to 3 uA in 50 nA steps, that leaves the largest least
-/// margin over the 18 points, and that margin (over every saturated device).
-fn best_cascode_bias(record: &mut Record, tables: &Tables, conditions: &[Condition]) -> (f64, f64, String) {
-    let mut best = (0.0, f64::NEG_INFINITY, String::new());
-    for step in 0..=55 {
-        let trial = 0.25 + 0.05 * step as f64;
-        record.currents_ua.insert("MBC".into(), (trial * 1e6).round() / 1e6);
-        let mut least = (f64::INFINITY, String::new());
-        for condition in conditions {
-            match OperatingPoint::of(record, tables, condition) {
-                Ok(point) => {
-                    let (name, margin) = point.margins()[0].clone();
-                    if margin < least.0 {
-                        least = (margin, format!("{name} at {}", condition.label()));
-                    }
+/// The least margin over the 18 points (over every saturated device) with the given current
+/// in the ncas diode, and where it lies.
+fn cascode_bias_margin(record: &mut Record, tables: &Tables, conditions: &[Condition], ncas_ua: f64) -> (f64, String) {
+    record.currents_ua.insert("MBC".into(), (ncas_ua * 1e6).round() / 1e6);
+    let mut least = (f64::INFINITY, String::new());
+    for condition in conditions {
+        match OperatingPoint::of(record, tables, condition) {
+            Ok(point) => {
+                let (name, margin) = point.margins()[0].clone();
+                if margin < least.0 {
+                    least = (margin, format!("{name} at {}", condition.label()));
                 }
-                Err(e) => least = (f64::NEG_INFINITY, e),
             }
-        }
-        if least.0 > best.1 {
-            best = (trial, least.0, least.1);
+            Err(e) => least = (f64::NEG_INFINITY, e),
         }
     }
-    record.currents_ua.insert("MBC".into(), (best.0 * 1e6).round() / 1e6);
-    best
+    least
 }
 
 fn set_cap(record: &mut Record, name: &str, unit: MimCap, units: i64, nets: [&str; 2]) {
@@ -681,6 +712,13 @@ pub fn check(record: &Record, tables: &Tables, targets: &Targets) -> Result<Stri
                 let _ = writeln!(text, "  {name:<6} {:.0} percent", share * 100.0);
             }
         }
+    }
+
+    // Distinct finger sizes
+    let sizes = finger_sizes(record);
+    let _ = writeln!(text, "\nDistinct finger sizes: {} (at most {})", sizes.len(), targets.goal.max_finger_sizes);
+    if sizes.len() > targets.goal.max_finger_sizes {
+        refusals.push(format!("{} distinct finger sizes, over {}", sizes.len(), targets.goal.max_finger_sizes));
     }
 
     // Headroom at every corner, temperature and supply
