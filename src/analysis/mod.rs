@@ -14,3 +14,4 @@ pub mod amplifier;
 pub mod design;
 pub mod datasheet;
 pub mod optable;
+pub mod wiring;
