@@ -5,6 +5,7 @@ TORAB := target/release/torab
 RECORD := designs/acbc.toml
 TARGETS := designs/targets.toml
 TABLES := $(wildcard designs/gmid/*.tsv)
+WIRING := designs/wiring.toml
 CONFIGS := signoff/acbc.toml
 
 # Stop when a committed view that a target simulates differs from its fresh build
@@ -25,8 +26,8 @@ $(TORAB): Cargo.toml Cargo.lock $(shell find src -name '*.rs')
 	$(CARGO) build --release --locked
 
 # Size the amplifier from its targets and the gm/Id tables
-record: $(TORAB) $(TARGETS) $(TABLES)
-	$(TORAB) size --targets $(TARGETS) --tables designs/gmid --out $(RECORD)
+record: $(TORAB) $(TARGETS) $(TABLES) $(WIRING)
+	$(TORAB) size --targets $(TARGETS) --tables designs/gmid --wiring $(WIRING) --out $(RECORD)
 
 # Sweep the kit's models again for the gm/Id tables (about a minute, one ngspice job at a time)
 tables:

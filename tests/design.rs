@@ -8,6 +8,7 @@ use torab::analysis::amplifier::{compare_with_ngspice, OperatingPoint};
 use torab::analysis::design::{self, check, predict, size, under_headroom, Targets};
 use torab::analysis::gmid::Tables;
 use torab::analysis::paper::compare_fig1;
+use torab::analysis::wiring::Wiring;
 use torab::sizing::Record;
 
 fn root() -> &'static Path {
@@ -26,6 +27,10 @@ fn record() -> Record {
     Record::read(&root().join("designs/acbc.toml")).unwrap()
 }
 
+fn wiring() -> Wiring {
+    Wiring::read(&root().join("designs/wiring.toml")).unwrap()
+}
+
 fn scratch(name: &str) -> PathBuf {
     let dir = std::env::temp_dir().join(format!("torab_{name}_{}", std::process::id()));
     let _ = std::fs::remove_dir_all(&dir);
@@ -35,14 +40,14 @@ fn scratch(name: &str) -> PathBuf {
 
 #[test]
 fn committed_record_is_what_the_procedure_writes() {
-    let sized = size(&targets(), &tables()).unwrap();
+    let sized = size(&targets(), &tables(), &wiring()).unwrap();
     println!("{}", sized.report);
     assert_eq!(sized.record, record(), "designs/acbc.toml is stale: run make record");
 }
 
 #[test]
 fn committed_record_passes_its_checks() {
-    let report = check(&record(), &tables(), &targets()).unwrap();
+    let report = check(&record(), &tables(), &targets(), &wiring()).unwrap();
     println!("{report}");
 }
 
@@ -52,7 +57,7 @@ fn node_model_agrees_with_ngspice_at_every_corner() {
     for corner in design::CORNERS {
         let condition = targets.condition(corner, 27, targets.supply.vdd).unwrap();
         let point = OperatingPoint::of(&record, &tables, &condition).unwrap();
-        let text = compare_with_ngspice(&point, 2.0, 2.0).unwrap();
+        let text = compare_with_ngspice(&point, &wiring(), 2.0, 2.0).unwrap();
         print!("{text}");
     }
 }
@@ -65,7 +70,7 @@ fn node_model_agrees_with_ngspice_at_every_corner() {
 fn equation_5_agrees_with_fig1_at_the_record() {
     let (record, tables, targets) = (record(), tables(), targets());
     let condition = targets.condition("tt", 27, targets.supply.vdd).unwrap();
-    let point = OperatingPoint::of(&record, &tables, &condition).unwrap().paper_point().unwrap();
+    let point = OperatingPoint::of(&record, &tables, &condition).unwrap().paper_point(&wiring()).unwrap();
     println!("record read as Fig. 1: {point:?}");
     match compare_fig1(&point) {
         Ok(text) => print!("{text}"),
@@ -78,18 +83,18 @@ fn node_model_without_ca_grows_in_closed_loop() {
     let (mut record, tables, targets) = (record(), tables(), targets());
     for corner in design::CORNERS {
         let condition = targets.condition(corner, 27, targets.supply.vdd).unwrap();
-        let growth = OperatingPoint::of(&record, &tables, &condition).unwrap().closed_loop_growth().unwrap();
+        let growth = OperatingPoint::of(&record, &tables, &condition).unwrap().closed_loop_growth(&wiring()).unwrap();
         println!("{corner} with Ca: growth {growth:.3e}");
         assert!(growth < 1.0);
     }
     record.capacitors.remove("Ca");
     for corner in design::CORNERS {
         let condition = targets.condition(corner, 27, targets.supply.vdd).unwrap();
-        let growth = OperatingPoint::of(&record, &tables, &condition).unwrap().closed_loop_growth().unwrap();
+        let growth = OperatingPoint::of(&record, &tables, &condition).unwrap().closed_loop_growth(&wiring()).unwrap();
         println!("{corner} without Ca: growth {growth:.3e}");
         assert!(growth > 1.0);
     }
-    let message = check(&record, &tables, &targets).unwrap_err();
+    let message = check(&record, &tables, &targets, &wiring()).unwrap_err();
     assert!(message.contains("does not settle"), "{message}");
 }
 
@@ -100,7 +105,7 @@ fn node_model_without_ca_is_judged_by_its_worst_crossing() {
     let (mut record, tables, targets) = (record(), tables(), targets());
     record.capacitors.remove("Ca");
     let condition = targets.condition("tt", 27, targets.supply.vdd).unwrap();
-    let figures = OperatingPoint::of(&record, &tables, &condition).unwrap().loop_figures().unwrap();
+    let figures = OperatingPoint::of(&record, &tables, &condition).unwrap().loop_figures(&wiring()).unwrap();
     for crossing in &figures.crossings {
         println!("crossing at {:.3} MHz, margin {:.1} deg", crossing.hz / 1e6, crossing.margin_deg);
     }
@@ -116,7 +121,7 @@ fn swapped_input_gates_are_refused_for_the_loop_sign() {
     let mut record = record();
     record.nets.get_mut("M11").unwrap()[1] = "INP".to_string();
     record.nets.get_mut("M12").unwrap()[1] = "INN".to_string();
-    let message = check(&record, &tables(), &targets()).unwrap_err();
+    let message = check(&record, &tables(), &targets(), &wiring()).unwrap_err();
     println!("{message}");
     assert!(message.contains("loop sign is wrong"));
 }
@@ -145,9 +150,9 @@ fn record_is_refused_just_past_its_least_margin() {
     println!("least margin of the record: {least:.4} V");
 
     targets.goal.headroom_v = least;
-    assert!(check(&record, &tables, &targets).is_ok(), "a goal equal to the least margin must pass");
+    assert!(check(&record, &tables, &targets, &wiring()).is_ok(), "a goal equal to the least margin must pass");
     targets.goal.headroom_v = least + 0.001;
-    let message = check(&record, &tables, &targets).unwrap_err();
+    let message = check(&record, &tables, &targets, &wiring()).unwrap_err();
     assert!(message.contains("under"), "{message}");
 }
 
@@ -155,7 +160,7 @@ fn record_is_refused_just_past_its_least_margin() {
 fn phase_margin_goal_refuses_the_record() {
     let (record, tables, mut targets) = (record(), tables(), targets());
     targets.goal.pm_corner_deg = 80.0;
-    let message = check(&record, &tables, &targets).unwrap_err();
+    let message = check(&record, &tables, &targets, &wiring()).unwrap_err();
     println!("{message}");
     assert!(message.contains("phase margin") && message.contains("under 80 deg"));
 }
@@ -170,8 +175,8 @@ fn supply_rejection_without_cx_is_gm1_over_the_cm_current() {
     let gm1 = without.gm("M12").unwrap();
     let cm = without.capacitors["Cm"].0;
     let hand = 20.0 * (gm1 / (2.0 * PI * 1e4 * cm)).log10();
-    let model = without.psrr_db(1e4).unwrap();
-    let boosted = with_cx.psrr_db(1e4).unwrap();
+    let model = without.psrr_db(1e4, &wiring()).unwrap();
+    let boosted = with_cx.psrr_db(1e4, &wiring()).unwrap();
     println!("without Cx: node model {model:.2} dB, hand {hand:.2} dB; with Cx {boosted:.2} dB");
     assert!((model - hand).abs() < 1.0);
     assert!(boosted > model + 10.0);
@@ -181,7 +186,7 @@ fn supply_rejection_without_cx_is_gm1_over_the_cm_current() {
 fn iq_is_the_sum_of_the_supply_branches() {
     let (record, tables, targets) = (record(), tables(), targets());
     let condition = targets.condition("tt", 27, targets.supply.vdd).unwrap();
-    let prediction = predict(&record, &tables, &condition).unwrap();
+    let prediction = predict(&record, &tables, &condition, &wiring()).unwrap();
     let current = |name: &str| record.current_ua(name).unwrap();
     let hand = current("MP1")
         + current("MP2")
@@ -205,7 +210,7 @@ fn iq_is_the_sum_of_the_supply_branches() {
 fn ugf_of_the_node_model_is_near_gm1_over_cm() {
     let (record, tables, targets) = (record(), tables(), targets());
     let condition = targets.condition("tt", 27, targets.supply.vdd).unwrap();
-    let prediction = predict(&record, &tables, &condition).unwrap();
+    let prediction = predict(&record, &tables, &condition, &wiring()).unwrap();
     let gbw = prediction.paper.gbw_hz();
     println!("GBW {:.3} MHz, loop UGF {:.3} MHz", gbw / 1e6, prediction.loop_figures.ugf_hz / 1e6);
     assert!((prediction.loop_figures.ugf_hz / gbw - 1.0).abs() < 0.25);
@@ -366,15 +371,15 @@ fn record_is_refused_just_past_its_least_gain_margin() {
         .iter()
         .map(|corner| {
             let condition = targets.condition(corner, 27, targets.supply.vdd).unwrap();
-            OperatingPoint::of(&record, &tables, &condition).unwrap().loop_figures().unwrap().gain_margin_db
+            OperatingPoint::of(&record, &tables, &condition).unwrap().loop_figures(&wiring()).unwrap().gain_margin_db
         })
         .fold(f64::INFINITY, f64::min);
     println!("least gain margin of the record: {least:.3} dB");
 
     targets.goal.gain_margin_db = least;
-    assert!(check(&record, &tables, &targets).is_ok(), "a goal equal to the least gain margin must pass");
+    assert!(check(&record, &tables, &targets, &wiring()).is_ok(), "a goal equal to the least gain margin must pass");
     targets.goal.gain_margin_db = least + 0.1;
-    let message = check(&record, &tables, &targets).unwrap_err();
+    let message = check(&record, &tables, &targets, &wiring()).unwrap_err();
     println!("{message}");
     assert!(message.contains("gain margin"), "{message}");
 }

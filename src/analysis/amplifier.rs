@@ -12,6 +12,7 @@ use crate::analysis::loopgain::{self, LoopFigures};
 use crate::analysis::network::{log_sweep, Network, GROUND};
 use crate::analysis::ngspice;
 use crate::analysis::paper::Point;
+use crate::analysis::wiring::Wiring;
 use crate::pdk::{self, DeviceKind, MimCap};
 use crate::sizing::Record;
 
@@ -20,9 +21,6 @@ use crate::sizing::Record;
 /// shared by two fingers, because the schematic's devices carry no drain area.
 pub const JUNCTION_F_PER_UM_N: f64 = 0.25e-15;
 pub const JUNCTION_F_PER_UM_P: f64 = 0.15e-15;
-
-/// Wiring capacitance of every inner node before layout.
-pub const WIRING_F: f64 = 2e-15;
 
 /// Capacitance of a MIM bottom plate (met3) to the substrate per um2, estimated.
 pub const MIM_BOTTOM_F_PER_UM2: f64 = 0.035e-15;
@@ -293,10 +291,11 @@ impl OperatingPoint {
         list
     }
 
-    /// The linear network of the amplifier. With `closed`, INN is OUT (the buffer) and
-    /// VDD carries the stimulus; otherwise the loop is broken at the gate of M11, which is
-    /// driven, and OUT carries a copy of that gate's capacitance.
-    pub fn network(&self, closed: bool) -> Network {
+    /// The linear network of the amplifier with the wiring budget on every inner node. With
+    /// `closed`, INN is OUT (the buffer) and VDD carries the stimulus; otherwise the loop is
+    /// broken at the gate of M11, which is driven, and OUT carries a copy of that gate's
+    /// capacitance. An inner node that the budget does not name is an error.
+    pub fn network(&self, closed: bool, wiring: &Wiring) -> Result<Network, String> {
         let mut net = Network::new();
         let ac = |name: &str| -> String {
             match name {
@@ -348,7 +347,10 @@ impl OperatingPoint {
             .filter(|n| !matches!(n.as_str(), "vdd" | "INN" | "OUT"))
             .collect();
         for node in inner {
-            net.capacitor(&format!("wire_{node}"), &node, GROUND, WIRING_F);
+            let farads = wiring
+                .farads(&node)
+                .ok_or_else(|| format!("node model: inner node '{node}' has no value in the wiring budget {}", wiring.source))?;
+            net.capacitor(&format!("wire_{node}"), &node, GROUND, farads);
         }
 
         if closed {
@@ -357,13 +359,13 @@ impl OperatingPoint {
             net.drive("vdd", 0.0);
             net.drive("INN", 1.0);
         }
-        net
+        Ok(net)
     }
 
     /// Loop gain T = -V(OUT) / V(INN) with the loop broken at the gate of M11.
-    pub fn loop_figures(&self) -> Result<LoopFigures, String> {
+    pub fn loop_figures(&self, wiring: &Wiring) -> Result<LoopFigures, String> {
         let freqs = log_sweep(SWEEP.0, SWEEP.1, SWEEP.2);
-        let values: Vec<Complex> = self.network(false).response("OUT", &freqs)?.into_iter().map(|v| -v).collect();
+        let values: Vec<Complex> = self.network(false, wiring)?.response("OUT", &freqs)?.into_iter().map(|v| -v).collect();
         loopgain::measure(&freqs, &values).map_err(|e| format!("node model at {}: {e}", self.condition.label()))
     }
 
@@ -371,9 +373,9 @@ impl OperatingPoint {
     /// with the ripple early in it. A ratio of 1 or more means a growing mode, such as a pole
     /// pair of the inner Miller loop in the right half-plane, which the loop gain's margin
     /// does not show. Returns the ratio.
-    pub fn closed_loop_growth(&self) -> Result<f64, String> {
+    pub fn closed_loop_growth(&self, wiring: &Wiring) -> Result<f64, String> {
         let (step, count) = SETTLE;
-        let response = match self.network(true).step_response("OUT", step, count) {
+        let response = match self.network(true, wiring)?.step_response("OUT", step, count) {
             Ok(response) => response,
             Err(e) if e.contains("overflowed") => return Ok(f64::INFINITY),
             Err(e) => return Err(e),
@@ -393,14 +395,15 @@ impl OperatingPoint {
     }
 
     /// Supply rejection -20 log10 |V(OUT) / V(VDD)| of the buffer at one frequency.
-    pub fn psrr_db(&self, hz: f64) -> Result<f64, String> {
-        let out = self.network(true).solve(hz)?.get("OUT").copied().ok_or("no OUT node")?;
+    pub fn psrr_db(&self, hz: f64, wiring: &Wiring) -> Result<f64, String> {
+        let out = self.network(true, wiring)?.solve(hz)?.get("OUT").copied().ok_or("no OUT node")?;
         Ok(-out.db())
     }
 
     /// Total capacitance on a node, leaving out the named elements.
-    pub fn node_capacitance(&self, node: &str, except: &[&str]) -> f64 {
-        self.network(false)
+    pub fn node_capacitance(&self, node: &str, except: &[&str], wiring: &Wiring) -> Result<f64, String> {
+        Ok(self
+            .network(false, wiring)?
             .elements
             .iter()
             .filter(|e| (e.a == node || e.b == node) && !except.contains(&e.name.as_str()))
@@ -408,12 +411,12 @@ impl OperatingPoint {
                 crate::analysis::network::Branch::Capacitance(c) => Some(c),
                 _ => None,
             })
-            .sum()
+            .sum())
     }
 
     /// DC resistance of a node with the loop open and the input at rest, found by injecting 1 A.
-    pub fn node_resistance(&self, node: &str) -> Result<f64, String> {
-        let mut net = self.network(false);
+    pub fn node_resistance(&self, node: &str, wiring: &Wiring) -> Result<f64, String> {
+        let mut net = self.network(false, wiring)?;
         net.drive("INN", 0.0);
         net.drive("inject", 1.0);
         net.vccs("inject", GROUND, node, "inject", GROUND, 1.0);
@@ -424,7 +427,7 @@ impl OperatingPoint {
     }
 
     /// The amplifier read as Fig. 1 of Peng and Sansen, for (5) and its equations.
-    pub fn paper_point(&self) -> Result<Point, String> {
+    pub fn paper_point(&self, wiring: &Wiring) -> Result<Point, String> {
         let gm_i = self.gm("Mi")?;
         let gm_i0 = self.gm("Mi0")?;
         let cm = self.capacitors.get("Cm").ok_or("no Cm")?.0;
@@ -435,13 +438,13 @@ impl OperatingPoint {
             gma: self.gm("Ma")?,
             gm3: self.gm("M3")?,
             gmf: self.gm("M30")?,
-            r1: self.node_resistance("v1")?,
-            r2: self.node_resistance("v2")?,
-            r3: self.node_resistance("OUT")?,
-            ra: self.node_resistance("va")?,
-            c1: self.node_capacitance("v1", &["Cm"]),
-            c2: self.node_capacitance("v2", &["Ca"]),
-            c3: self.node_capacitance("OUT", &["Cm", "cload"]),
+            r1: self.node_resistance("v1", wiring)?,
+            r2: self.node_resistance("v2", wiring)?,
+            r3: self.node_resistance("OUT", wiring)?,
+            ra: self.node_resistance("va", wiring)?,
+            c1: self.node_capacitance("v1", &["Cm"], wiring)?,
+            c2: self.node_capacitance("v2", &["Ca"], wiring)?,
+            c3: self.node_capacitance("OUT", &["Cm", "cload"], wiring)?,
             cm,
             ca,
             cl: self.condition.cload,
@@ -455,25 +458,25 @@ pub const DC_GAIN_DB: f64 = 0.1;
 
 /// Runs the node model's loop-gain network in ngspice and compares it with the Rust solution.
 /// Returns both sets of figures, or them with every check that failed.
-pub fn compare_with_ngspice(point: &OperatingPoint, ugf_percent: f64, pm_deg: f64) -> Result<String, String> {
+pub fn compare_with_ngspice(point: &OperatingPoint, wiring: &Wiring, ugf_percent: f64, pm_deg: f64) -> Result<String, String> {
     static RUNS: AtomicUsize = AtomicUsize::new(0);
     let run = RUNS.fetch_add(1, Ordering::Relaxed);
     let dir = std::env::temp_dir().join(format!("torab_node_model_{}_{run}", std::process::id()));
-    let result = compare_in(point, &dir, ugf_percent, pm_deg);
+    let result = compare_in(point, wiring, &dir, ugf_percent, pm_deg);
     let _ = std::fs::remove_dir_all(&dir);
     result
 }
 
-fn compare_in(point: &OperatingPoint, dir: &Path, ugf_percent: f64, pm_deg: f64) -> Result<String, String> {
+fn compare_in(point: &OperatingPoint, wiring: &Wiring, dir: &Path, ugf_percent: f64, pm_deg: f64) -> Result<String, String> {
     // Simulate the same nodes
-    let network = point.network(false);
+    let network = point.network(false, wiring)?;
     let title = format!("Node model of the ACBC amplifier at {}", point.condition.label());
     let deck = network.to_spice(&title, "OUT", SWEEP.0, SWEEP.1, SWEEP.2, "loop.dat");
     ngspice::run(&deck, dir, "loop.cir")?;
     let (freqs, values) = ngspice::read_ac(&dir.join("loop.dat"))?;
     let negated: Vec<Complex> = values.into_iter().map(|v| -v).collect();
     let spice = loopgain::measure(&freqs, &negated).map_err(|e| format!("ngspice run of the node model: {e}"))?;
-    let model = point.loop_figures()?;
+    let model = point.loop_figures(wiring)?;
 
     // Compare every figure
     let ugf_error = 100.0 * (model.ugf_hz / spice.ugf_hz - 1.0);

@@ -11,6 +11,7 @@ use crate::analysis::amplifier::{Condition, OperatingPoint};
 use crate::analysis::gmid::Tables;
 use crate::analysis::loopgain::LoopFigures;
 use crate::analysis::paper::Point;
+use crate::analysis::wiring::Wiring;
 use crate::pdk::{self, Device, DeviceKind, MimCap};
 use crate::sizing::Record;
 
@@ -221,12 +222,12 @@ pub struct Prediction {
     pub psrr_10k_db: f64,
 }
 
-pub fn predict(record: &Record, tables: &Tables, condition: &Condition) -> Result<Prediction, String> {
+pub fn predict(record: &Record, tables: &Tables, condition: &Condition, wiring: &Wiring) -> Result<Prediction, String> {
     let point = OperatingPoint::of(record, tables, condition)?;
-    let paper = point.paper_point()?;
-    let loop_figures = point.loop_figures()?;
+    let paper = point.paper_point(wiring)?;
+    let loop_figures = point.loop_figures(wiring)?;
     let iq_ua = point.iq(record) * 1e6;
-    let psrr_10k_db = point.psrr_db(1e4)?;
+    let psrr_10k_db = point.psrr_db(1e4, wiring)?;
     Ok(Prediction { point, paper, loop_figures, iq_ua, psrr_10k_db })
 }
 
@@ -298,7 +299,7 @@ impl Builder<'_> {
 }
 
 /// Sizes every device of the signal path and its bias diodes, and checks the result.
-pub fn size(targets: &Targets, tables: &Tables) -> Result<Sized, String> {
+pub fn size(targets: &Targets, tables: &Tables, wiring: &Wiring) -> Result<Sized, String> {
     let current = &targets.current;
     let mut builder = Builder {
         record: Record {
@@ -468,7 +469,7 @@ pub fn size(targets: &Targets, tables: &Tables) -> Result<Sized, String> {
     let first_units = (cm_goal / unit_f).round().max(1.0) as i64;
     set_cap(&mut builder.record, "Cm", unit, first_units, ["v1", "OUT"]);
     set_cap(&mut builder.record, "Cx", unit, first_units, ["xs", "VDD"]);
-    let point = OperatingPoint::of(&builder.record, tables, &tt)?.paper_point()?;
+    let point = OperatingPoint::of(&builder.record, tables, &tt)?.paper_point(wiring)?;
     if !point.stable17() {
         return Err(format!(
             "bound (17): GBW {:.3} MHz is not under {:.3} MHz, (Ai A2h + gmf/gm3 - Ai gm2 Ra C2/Ca) gm3/CL at tt with Ai = {:.3}, A2h = {:.2}",
@@ -484,7 +485,7 @@ pub fn size(targets: &Targets, tables: &Tables) -> Result<Sized, String> {
     for units in first_units..=first_units + CM_EXTRA_UNITS {
         set_cap(&mut builder.record, "Cm", unit, units, ["v1", "OUT"]);
         set_cap(&mut builder.record, "Cx", unit, units, ["xs", "VDD"]);
-        if phase_margins_met(&builder.record, tables, targets)?.is_empty() {
+        if phase_margins_met(&builder.record, tables, targets, wiring)?.is_empty() {
             if units > first_units {
                 let _ = writeln!(notes, "Cm: {units} units instead of {first_units} close the phase margin");
             }
@@ -493,12 +494,12 @@ pub fn size(targets: &Targets, tables: &Tables) -> Result<Sized, String> {
         }
     }
     if !closed {
-        let misses = phase_margins_met(&builder.record, tables, targets)?;
+        let misses = phase_margins_met(&builder.record, tables, targets, wiring)?;
         return Err(format!("phase margin: {} with {CM_EXTRA_UNITS} Cm units added", misses.join(", ")));
     }
 
     let record = builder.record;
-    let report = check(&record, tables, targets).map_err(|e| format!("{notes}{e}"))?;
+    let report = check(&record, tables, targets, wiring).map_err(|e| format!("{notes}{e}"))?;
     Ok(Sized { record, report: format!("{notes}{report}") })
 }
 
@@ -551,12 +552,12 @@ fn set_cap(record: &mut Record, name: &str, unit: MimCap, units: i64, nets: [&st
 }
 
 /// Phase and gain margins under their goals at tt, ss and ff (27 C, nominal supply).
-fn phase_margins_met(record: &Record, tables: &Tables, targets: &Targets) -> Result<Vec<String>, String> {
+fn phase_margins_met(record: &Record, tables: &Tables, targets: &Targets, wiring: &Wiring) -> Result<Vec<String>, String> {
     let mut misses = Vec::new();
     for corner in CORNERS {
         let condition = targets.condition(corner, 27, targets.supply.vdd)?;
         let point = OperatingPoint::of(record, tables, &condition)?;
-        let figures = point.loop_figures()?;
+        let figures = point.loop_figures(wiring)?;
         let goal = if corner == "tt" { targets.goal.pm_tt_deg } else { targets.goal.pm_corner_deg };
         if figures.pm_deg < goal {
             misses.push(format!("{:.1} deg at {corner}, under {goal} deg", figures.pm_deg));
@@ -564,7 +565,7 @@ fn phase_margins_met(record: &Record, tables: &Tables, targets: &Targets) -> Res
         if figures.gain_margin_db < targets.goal.gain_margin_db {
             misses.push(format!("gain margin {:.1} dB at {corner}, under {} dB", figures.gain_margin_db, targets.goal.gain_margin_db));
         }
-        if point.closed_loop_growth()? >= 1.0 {
+        if point.closed_loop_growth(wiring)? >= 1.0 {
             misses.push(format!("a growing mode of the closed loop at {corner}"));
         }
     }
@@ -583,7 +584,7 @@ pub fn under_headroom(margins: &[(String, f64)], goal: f64) -> Vec<(String, f64)
 /// Checks a record against the goals and returns the report of its predicted figures.
 /// A wrong loop sign, a saturated device under the headroom goal at any of the 18 points,
 /// or a phase margin under its goal refuses the record.
-pub fn check(record: &Record, tables: &Tables, targets: &Targets) -> Result<String, String> {
+pub fn check(record: &Record, tables: &Tables, targets: &Targets, wiring: &Wiring) -> Result<String, String> {
     let mut text = String::new();
     let mut refusals = Vec::new();
 
@@ -596,7 +597,7 @@ pub fn check(record: &Record, tables: &Tables, targets: &Targets) -> Result<Stri
     );
     for corner in CORNERS {
         let condition = targets.condition(corner, 27, targets.supply.vdd)?;
-        let growth = OperatingPoint::of(record, tables, &condition).and_then(|point| point.closed_loop_growth());
+        let growth = OperatingPoint::of(record, tables, &condition).and_then(|point| point.closed_loop_growth(wiring));
         match growth {
             Ok(growth) if growth >= 1.0 => refusals.push(format!(
                 "closed loop at {corner} does not settle after a supply step (late ripple {growth:.3e} times the early), a growing mode that the loop gain's margin does not show"
@@ -604,7 +605,7 @@ pub fn check(record: &Record, tables: &Tables, targets: &Targets) -> Result<Stri
             Ok(_) => (),
             Err(e) => refusals.push(e),
         }
-        let prediction = match predict(record, tables, &condition) {
+        let prediction = match predict(record, tables, &condition, wiring) {
             Ok(prediction) => prediction,
             Err(e) => {
                 refusals.push(e);
@@ -643,7 +644,7 @@ pub fn check(record: &Record, tables: &Tables, targets: &Targets) -> Result<Stri
             refusals.push(format!("Iq {:.1} uA at {corner} is over {} uA", prediction.iq_ua, targets.goal.iq_max_ua));
         }
         if corner == "tt" {
-            let c2 = prediction.point.node_capacitance("v2", &["Ca"]);
+            let c2 = prediction.point.node_capacitance("v2", &["Ca"], wiring)?;
             let r2 = paper.r2;
             let _ = writeln!(
                 text,

@@ -3,11 +3,12 @@
 use std::path::PathBuf;
 use std::process::ExitCode;
 
+use torab::analysis::wiring::Wiring;
 use torab::analysis::{datasheet, design, gmid::Tables, loopbench, loopreport, optable, paper, stretch};
 
 const USAGE: &str = "usage: torab build [--record FILE] [--out DIR]
-       torab size [--targets FILE] [--tables DIR] [--out FILE]
-       torab check [--record FILE] [--targets FILE] [--tables DIR]
+       torab size [--targets FILE] [--tables DIR] [--wiring FILE] [--out FILE]
+       torab check [--record FILE] [--targets FILE] [--tables DIR] [--wiring FILE]
        torab op-table [--record FILE] [--targets FILE] [--tables DIR] [--runs DIR] [--sens DIR] [--out FILE]
        torab datasheet [--targets FILE] [--powerup DIR] [--values FILE] [--limits FILE] [--offset DIR] [--op DIR] [--record FILE] [--step DIR] [--out FILE]
        torab loop-figures [--dir DIR]
@@ -83,16 +84,18 @@ fn size(args: &[String]) -> Result<(), String> {
     let mut known = [
         ("--targets", PathBuf::from("designs/targets.toml")),
         ("--tables", PathBuf::from("designs/gmid")),
+        ("--wiring", PathBuf::from(WIRING)),
         ("--out", PathBuf::from("designs/acbc.toml")),
     ];
     options(args, &mut known)?;
     let targets = design::Targets::read(&known[0].1)?;
     let tables = Tables::read(&known[1].1)?;
+    let wiring = read_wiring(&known[2].1)?;
 
     // Write the record only when every check passes
-    let sized = design::size(&targets, &tables)?;
+    let sized = design::size(&targets, &tables, &wiring)?;
     print!("{}", sized.report);
-    let out = &known[2].1;
+    let out = &known[3].1;
     std::fs::write(out, format!("{RECORD_HEADER}{}", sized.record.to_toml())).map_err(|e| format!("{}: {e}", out.display()))?;
     println!("\nwrote {}", out.display());
     Ok(())
@@ -103,13 +106,24 @@ fn check(args: &[String]) -> Result<(), String> {
         ("--record", PathBuf::from("designs/acbc.toml")),
         ("--targets", PathBuf::from("designs/targets.toml")),
         ("--tables", PathBuf::from("designs/gmid")),
+        ("--wiring", PathBuf::from(WIRING)),
     ];
     options(args, &mut known)?;
     let record = torab::sizing::Record::read(&known[0].1).map_err(|e| e.to_string())?;
     let targets = design::Targets::read(&known[1].1)?;
     let tables = Tables::read(&known[2].1)?;
-    print!("{}", design::check(&record, &tables, &targets)?);
+    let wiring = read_wiring(&known[3].1)?;
+    print!("{}", design::check(&record, &tables, &targets, &wiring)?);
     Ok(())
+}
+
+const WIRING: &str = "designs/wiring.toml";
+
+/// Reads the wiring budget and says which one the figures use.
+fn read_wiring(path: &PathBuf) -> Result<Wiring, String> {
+    let wiring = Wiring::read(path)?;
+    println!("wiring budget {}: {} nets, {:.0} fF in all", wiring.source, wiring.nets.len(), wiring.total_ff());
+    Ok(wiring)
 }
 
 fn op_table(args: &[String]) -> Result<(), String> {

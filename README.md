@@ -19,13 +19,13 @@ The sizes of the pair, the mirrors and the MIM arrays come from the sizing recor
 
 ## Sizing
 
-The sizing record is generated. `torab size` turns the targets in `designs/targets.toml` into device sizes through the gm/Id tables in `designs/gmid/`, predicts the amplifier's figures at tt, ss and ff from a node model, prints the offset budget and the headroom of every saturated device at 18 points, and writes the record only when the loop sign, the headroom, the phase margin and the closed-loop settling all pass. `torab check` prints the same report for an existing record. `torab report paper` prints the hand analysis at the design point of Peng and Sansen and the figures of merit of their Table II. The note "Sizing the ACBC amplifier" explains the procedure and gives the predicted figures.
+The sizing record is generated. `torab size` turns the targets in `designs/targets.toml` into device sizes through the gm/Id tables in `designs/gmid/`, predicts the amplifier's figures at tt, ss and ff from a node model that carries the wiring budget `designs/wiring.toml` (a capacitance to ground for every signal and bias net, `--wiring FILE` for another), prints the offset budget and the headroom of every saturated device at 18 points, and writes the record only when the loop sign, the headroom, the phase margin and the closed-loop settling all pass. `torab check` prints the same report for an existing record. `torab report paper` prints the hand analysis at the design point of Peng and Sansen and the figures of merit of their Table II. The note "Sizing the ACBC amplifier" explains the procedure and gives the predicted figures.
 
 | command | what it does |
 |---|---|
 | `make record` | runs `torab size` and rewrites `designs/acbc.toml` |
 | `make tables` | sweeps the kit's models again for the gm/Id tables (about a minute) |
-| `torab check` | checks the committed record against the targets |
+| `torab check` | checks the committed record against the targets with the wiring budget |
 | `torab report paper` | the paper's design point, equations (15) to (26), (5) swept, Table II |
 
 ## Building

@@ -29,7 +29,7 @@ The node model leaves the reference out, and the reference current at each of th
 
 ## Node model
 
-The node model is a linear network of every device's gm, gds, gate capacitance (cgg and cgd from the tables) and an estimated drain junction capacitance, with the MIM arrays, their bottom-plate capacitance and 2 fF of wiring on every inner node. The loop is broken at the gate of M11, whose gate capacitance is copied onto OUT, and the phase margin is the smallest over every downward 0 dB crossing. The same network is written as an ngspice deck, and a test requires both to agree within 2 percent and 2 degrees at tt, ss and ff.
+The node model is a linear network of every device's gm, gds, gate capacitance (cgg and cgd from the tables) and an estimated drain junction capacitance, with the MIM arrays, their bottom-plate capacitance and the wiring. The wiring is read from the budget `designs/wiring.toml` (or the file that `--wiring` names), which gives a capacitance to ground for every signal and bias net, and each inner node of the network gets its net's value. An inner node that the budget does not name is an error. The bias nets are ac ground in the network, so their values do not enter it. The study "Wiring budget" explains the values and sets the budget against a copy of the schematic. The loop is broken at the gate of M11, whose gate capacitance is copied onto OUT, and the phase margin is the smallest over every downward 0 dB crossing. The same network is written as an ngspice deck, and a test requires both to agree within 2 percent and 2 degrees at tt, ss and ff.
 
 Without Ca the second stage is an integrator, and the node model of the committed record crosses 0 dB twice at tt, at 0.87 MHz with 77 degrees and at 3.9 MHz with -130 degrees, so the margin over every crossing fails it. A margin read at the input can still miss a pole pair in the right half-plane of an inner loop: with the second stage at L = 4 um the same model crossed only once, at 0.73 MHz with 79 degrees, while the closed buffer grew without bound. The procedure therefore also steps the supply of the closed buffer for 20 us and refuses a record whose ripple on OUT grows.
 
@@ -39,7 +39,7 @@ The first schematic had its second stage (Mi0, M2, Ma) at L = 4 um. Their gates 
 
 ## Predicted figures of the committed record
 
-These figures are printed by `make record` (`torab size`) from the committed targets and tables. They are predictions of the node model, not measurements. The transistor benches of the schematic will replace them in the datasheet.
+These figures were printed by `make record` (`torab size`) from the committed targets and tables with 2 fF of wiring on every inner node, before the node model read the wiring budget. They are predictions of the node model, not measurements. With the budget, `torab check` refuses this record (59.7 degrees at tt and 52.2 degrees at ff, under their goals, and 3.9 to 6.8 dB of gain margin at the three corners, under 7 dB), and `torab size` closes the margins with 24 Cm units instead of 16, which puts the node model's unity-gain frequency at 0.46 MHz at ss. The transistor benches of the schematic will replace them in the datasheet.
 
 | figure | tt | ss | ff |
 |---|---|---|---|
