@@ -18,7 +18,7 @@ define fresh
 	done
 endef
 
-.PHONY: all record views commit-views tables test check check-layout op-table loop-report stretch-report datasheet clean
+.PHONY: all record views commit-views tables test check check-layout op-table loop-report stretch-report datasheet wiring-study wiring-mc300 clean
 
 all: views
 
@@ -99,6 +99,47 @@ stretch-report: views
 	cd build/nocx && patch -p1 --no-backup-if-mismatch < ../../tests/faults/no_cx.patch
 	cd build/nocx && signoff sim signoff/acbc.toml psrr --schematic --corner tt
 	$(TORAB) stretch-report
+
+# Copy the project into build/wiring/NAME with the study schematic in place of the committed one;
+# the copy's post scripts reach the project's torab through a link
+define wiring_copy
+	rm -rf build/wiring/$(1)
+	mkdir -p build/wiring/$(1)/target/release
+	cp -r signoff cells benches lef build/wiring/$(1)/
+	ln -s $(CURDIR)/$(TORAB) build/wiring/$(1)/target/release/torab
+endef
+
+# The commit of the schematic that a study copy is made from
+SCHEMATIC_COMMIT = $(shell git log -1 --format=%h -- cells/acbc.spice)$(shell git diff --quiet HEAD -- cells/acbc.spice || echo ' with local changes')
+
+# Run signoff sim in a copy; a missed row (exit 1) is a result of the study, so only a run that
+# could not start stops here, and the report fails on any figure that is missing
+define wiring_sim
+	cd build/wiring/$(1) || exit 1; status=0; signoff sim signoff/acbc.toml $(2) || status=$$?; \
+	if [ $$status -gt 1 ]; then echo "$@: signoff sim $(2) in build/wiring/$(1) exited with $$status" >&2; exit 1; fi
+endef
+
+# Loop rows of the committed schematic with the wiring budget as ideal capacitors, written to
+# studies/wiring/README.md; outside make check, because the copy is never a signed-off cell
+wiring-study: $(TORAB) $(WIRING)
+	$(call wiring_copy,plain)
+	$(call wiring_copy,corners)
+	$(call wiring_copy,low)
+	$(TORAB) wiring-study --wiring $(WIRING) --schematic cells/acbc.spice --out build/wiring/corners/cells/acbc.spice
+	$(TORAB) wiring-study --wiring $(WIRING) --schematic cells/acbc.spice --out build/wiring/low/cells/acbc.spice
+	$(call wiring_sim,plain,loop --schematic --samples 0)
+	$(call wiring_sim,corners,loop --schematic --samples 0)
+	$(call wiring_sim,corners,op --schematic)
+	$(call wiring_sim,low,loop --schematic --corner ss --at vdd=1.08 --samples 40)
+	$(TORAB) wiring-report --wiring $(WIRING) --samples 40 --schematic-commit "$(SCHEMATIC_COMMIT)"
+
+# Yield and spread of the unity-gain frequency over 300 samples at ss and 1.08 V with the
+# wiring budget, written to studies/wiring/mc300.md
+wiring-mc300: $(TORAB) $(WIRING)
+	$(call wiring_copy,mc300)
+	$(TORAB) wiring-study --wiring $(WIRING) --schematic cells/acbc.spice --out build/wiring/mc300/cells/acbc.spice
+	$(call wiring_sim,mc300,loop --schematic --corner ss --at vdd=1.08 --samples 300)
+	$(TORAB) wiring-mc300 --vdd 1.08 --samples 300 --schematic-commit "$(SCHEMATIC_COMMIT)"
 
 clean:
 	rm -rf build target

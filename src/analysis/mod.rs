@@ -15,3 +15,4 @@ pub mod design;
 pub mod datasheet;
 pub mod optable;
 pub mod wiring;
+pub mod wiringstudy;

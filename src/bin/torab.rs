@@ -4,7 +4,7 @@ use std::path::PathBuf;
 use std::process::ExitCode;
 
 use torab::analysis::wiring::Wiring;
-use torab::analysis::{datasheet, design, gmid::Tables, loopbench, loopreport, optable, paper, stretch};
+use torab::analysis::{datasheet, design, gmid::Tables, loopbench, loopreport, optable, paper, stretch, wiringstudy};
 
 const USAGE: &str = "usage: torab build [--record FILE] [--out DIR]
        torab size [--targets FILE] [--tables DIR] [--wiring FILE] [--out FILE]
@@ -14,6 +14,9 @@ const USAGE: &str = "usage: torab build [--record FILE] [--out DIR]
        torab loop-figures [--dir DIR]
        torab loop-report [--record FILE] [--targets FILE] [--tables DIR] [--loop DIR] [--broken DIR] [--op DIR] [--out FILE]
        torab stretch-report [--record FILE] [--targets FILE] [--op DIR] [--step DIR] [--noise DIR] [--no-cx DIR] [--out FILE]
+       torab wiring-study [--wiring FILE] [--schematic FILE] [--out FILE]
+       torab wiring-report [--record FILE] [--targets FILE] [--tables DIR] [--wiring FILE] [--limits FILE] [--plain DIR] [--corners DIR] [--op DIR] [--low DIR] [--samples N] [--copy FILE] --schematic-commit ID [--out FILE]
+       torab wiring-mc300 [--limits FILE] [--low DIR] [--vdd VOLTS] [--samples N] --schematic-commit ID [--out FILE]
        torab report paper";
 
 const RECORD_HEADER: &str = "# Sizing record of the ACBC amplifier
@@ -32,6 +35,9 @@ fn main() -> ExitCode {
         Some("loop-figures") => loop_figures(&args[1..]),
         Some("loop-report") => loop_report(&args[1..]),
         Some("stretch-report") => stretch_report(&args[1..]),
+        Some("wiring-study") => wiring_study(&args[1..]),
+        Some("wiring-report") => wiring_report(&args[1..]),
+        Some("wiring-mc300") => wiring_mc300(&args[1..]),
         Some("report") if args.get(1).map(String::as_str) == Some("paper") && args.len() == 2 => {
             print!("{}", paper::report());
             Ok(())
@@ -263,6 +269,127 @@ fn stretch_report(args: &[String]) -> Result<(), String> {
     let list = stretch::comparisons(&record, &op, &step, &no_cx, &noise)?;
     let text = stretch::report(&list, "torab stretch-report on the runs of signoff sim signoff/acbc.toml with op, step and noise at tt, and psrr at tt on a copy without Cx, all --schematic");
     let out = &known[6].1;
+    std::fs::write(out, &text).map_err(|e| format!("{}: {e}", out.display()))?;
+    print!("{text}");
+    println!("wrote {}", out.display());
+    Ok(())
+}
+
+fn wiring_study(args: &[String]) -> Result<(), String> {
+    let mut known = [
+        ("--wiring", PathBuf::from(WIRING)),
+        ("--schematic", PathBuf::from("cells/acbc.spice")),
+        ("--out", PathBuf::from("build/wiring/acbc.spice")),
+    ];
+    options(args, &mut known)?;
+    let wiring = read_wiring(&known[0].1)?;
+    let (schematic, out) = (&known[1].1, &known[2].1);
+
+    // Never write over the schematic that the copy is made from
+    if std::fs::canonicalize(out).ok().is_some_and(|out| std::fs::canonicalize(schematic).ok() == Some(out)) {
+        return Err(format!("{} is the schematic itself; give another --out", out.display()));
+    }
+    let text = std::fs::read_to_string(schematic).map_err(|e| format!("{}: {e}", schematic.display()))?;
+    let copy = wiringstudy::study_copy(&text, &wiring, &schematic.display().to_string())?;
+    if let Some(folder) = out.parent().filter(|folder| !folder.as_os_str().is_empty()) {
+        std::fs::create_dir_all(folder).map_err(|e| format!("{}: {e}", folder.display()))?;
+    }
+    std::fs::write(out, copy).map_err(|e| format!("{}: {e}", out.display()))?;
+    println!("wrote {} with {} wiring capacitors", out.display(), wiring.nets.len());
+    Ok(())
+}
+
+fn count(path: &std::path::Path, what: &str) -> Result<usize, String> {
+    let text = path.to_string_lossy();
+    text.parse::<usize>().ok().filter(|n| *n > 0).ok_or_else(|| format!("{what} '{text}' is not a positive count"))
+}
+
+/// The commit of the schematic that the study ran, which the note names.
+fn schematic_commit(value: &std::path::Path) -> Result<String, String> {
+    let text = value.to_string_lossy().trim().to_string();
+    if text.is_empty() {
+        return Err("--schematic-commit: name the commit of the schematic that the runs used".to_string());
+    }
+    Ok(text)
+}
+
+fn wiring_report(args: &[String]) -> Result<(), String> {
+    let spec = |copy: &str, bench: &str| PathBuf::from(format!("build/wiring/{copy}/build/signoff/acbc.sim.{bench}/spec"));
+    let mut known = [
+        ("--record", PathBuf::from("designs/acbc.toml")),
+        ("--targets", PathBuf::from("designs/targets.toml")),
+        ("--tables", PathBuf::from("designs/gmid")),
+        ("--wiring", PathBuf::from(WIRING)),
+        ("--limits", PathBuf::from("signoff/acbc.limits.toml")),
+        ("--plain", spec("plain", "loop")),
+        ("--corners", spec("corners", "loop")),
+        ("--op", spec("corners", "op").join("op")),
+        ("--low", spec("low", "loop")),
+        ("--samples", PathBuf::from("40")),
+        ("--copy", PathBuf::from("build/wiring/corners/cells/acbc.spice")),
+        ("--schematic-commit", PathBuf::new()),
+        ("--out", PathBuf::from("studies/wiring/README.md")),
+    ];
+    options(args, &mut known)?;
+    let record = torab::sizing::Record::read(&known[0].1).map_err(|e| e.to_string())?;
+    let targets = design::Targets::read(&known[1].1)?;
+    let tables = Tables::read(&known[2].1)?;
+    let wiring = read_wiring(&known[3].1)?;
+    let limits = datasheet::read_spec(&known[4].1)?;
+    let samples = count(&known[9].1, "--samples")?;
+
+    // Every run that the study made
+    let plain = datasheet::read_values(&known[5].1.join("values.csv"))?;
+    let corners = datasheet::read_values(&known[6].1.join("values.csv"))?;
+    let op = optable::read_runs(&known[7].1)?;
+    let low = datasheet::read_values(&known[8].1.join("values.csv"))?;
+    let point = optable::Point { corner: "ss".into(), temp: 27, vdd: targets.supply.vdd_low };
+    let sample_runs = wiringstudy::read_samples(&known[8].1.join("loop"), &point, samples)?;
+    println!("read the plain, corner and low-supply runs, {} op runs and {} samples", op.len(), sample_runs.len());
+
+    let copy = std::fs::read_to_string(&known[10].1).map_err(|e| format!("{}: {e}", known[10].1.display()))?;
+    let runs = wiringstudy::Runs { copy: &copy, plain: &plain, corners: &corners, op: &op, low: &low, samples: &sample_runs };
+    let commit = schematic_commit(&known[11].1)?;
+    let source = format!(
+        "torab wiring-report on the runs of signoff sim signoff/acbc.toml loop --schematic --samples 0 on the plain schematic and on the study copy, op --schematic on the study copy, and loop --schematic --corner ss --at vdd={} --samples {samples} on the study copy, with the schematic of commit {commit}",
+        targets.supply.vdd_low
+    );
+    let text = wiringstudy::report(&record, &tables, &targets, &wiring, &limits, &runs, &source)?;
+    let out = &known[12].1;
+    std::fs::write(out, &text).map_err(|e| format!("{}: {e}", out.display()))?;
+    print!("{text}");
+    println!("wrote {}", out.display());
+    Ok(())
+}
+
+fn wiring_mc300(args: &[String]) -> Result<(), String> {
+    let mut known = [
+        ("--limits", PathBuf::from("signoff/acbc.limits.toml")),
+        ("--low", PathBuf::from("build/wiring/mc300/build/signoff/acbc.sim.loop/spec")),
+        ("--vdd", PathBuf::from("1.08")),
+        ("--samples", PathBuf::from("300")),
+        ("--schematic-commit", PathBuf::new()),
+        ("--out", PathBuf::from("studies/wiring/mc300.md")),
+    ];
+    options(args, &mut known)?;
+    let limits = wiringstudy::limits(&datasheet::read_spec(&known[0].1)?)?;
+    let vdd_text = known[2].1.to_string_lossy().to_string();
+    let vdd = vdd_text.parse::<f64>().ok().filter(|v| v.is_finite() && *v > 0.0).ok_or_else(|| format!("--vdd '{vdd_text}' is not a supply"))?;
+    let samples = count(&known[3].1, "--samples")?;
+
+    // Nominal run and samples at ss and the low supply
+    let values = datasheet::read_values(&known[1].1.join("values.csv"))?;
+    let nominal = wiringstudy::loop_row(&values, &format!("ss vdd={vdd}"))?;
+    let printed = wiringstudy::row_yield(&values, "ss", vdd, samples)?;
+    let point = optable::Point { corner: "ss".into(), temp: 27, vdd };
+    let sample_runs = wiringstudy::read_samples(&known[1].1.join("loop"), &point, samples)?;
+    let spread = wiringstudy::spread(&sample_runs, &limits)?;
+    let commit = schematic_commit(&known[4].1)?;
+    let source = format!(
+        "torab wiring-mc300 on the runs of signoff sim signoff/acbc.toml loop --schematic --corner ss --at vdd={vdd} --samples {samples} on the study copy, with the schematic of commit {commit}"
+    );
+    let text = wiringstudy::spread_report(&spread, printed, &nominal, &format!("ss, 27 C and {vdd} V"), &source)?;
+    let out = &known[5].1;
     std::fs::write(out, &text).map_err(|e| format!("{}: {e}", out.display()))?;
     print!("{text}");
     println!("wrote {}", out.display());

@@ -73,3 +73,5 @@ The design review of the plan and what covers each of its findings is in the doc
 ## Studies
 
 The folder `studies/` holds small ngspice decks that check a claim of the plan before the part exists, each with a README that gives its results: the start-up leg of the current reference (`studies/startup`) and the supply rejection at 10 kHz (`studies/psrr`). Each is run by hand with `sh studies/NAME/run.sh`, which takes the models from `$PDK_ROOT`. The plan has moved on since both studies, as their READMEs say.
+
+The wiring study (`studies/wiring`) puts the wiring budget on a copy of the committed schematic as ideal capacitors and runs the loop bench on it. `make wiring-study` writes its README with the loop rows at tt, ss and ff and the low-supply yield over 40 samples, and `make wiring-mc300` writes the spread over 300 samples at ss and 1.08 V. Both run outside `make check`, because the copy is never a signed-off cell. `sh studies/wiring/bus.sh` extracts the test buses that give the per-um capacitance of the budget's routes.
