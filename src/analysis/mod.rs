@@ -14,3 +14,5 @@ pub mod amplifier;
 pub mod design;
 pub mod datasheet;
 pub mod optable;
+pub mod wiring;
+pub mod wiringstudy;

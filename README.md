@@ -19,13 +19,13 @@ The sizes of the pair, the mirrors and the MIM arrays come from the sizing recor
 
 ## Sizing
 
-The sizing record is generated. `torab size` turns the targets in `designs/targets.toml` into device sizes through the gm/Id tables in `designs/gmid/`, predicts the amplifier's figures at tt, ss and ff from a node model, prints the offset budget and the headroom of every saturated device at 18 points, and writes the record only when the loop sign, the headroom, the phase margin and the closed-loop settling all pass. `torab check` prints the same report for an existing record. `torab report paper` prints the hand analysis at the design point of Peng and Sansen and the figures of merit of their Table II. The note "Sizing the ACBC amplifier" explains the procedure and gives the predicted figures.
+The sizing record is generated. `torab size` turns the targets in `designs/targets.toml` into device sizes through the gm/Id tables in `designs/gmid/`, predicts the amplifier's figures at tt, ss and ff from a node model that carries the wiring budget `designs/wiring.toml` (a capacitance to ground for every signal and bias net, `--wiring FILE` for another), prints the offset budget and the headroom of every saturated device at 18 points, and writes the record only when the loop sign, the headroom, the phase margin and the closed-loop settling all pass. `torab check` prints the same report for an existing record. `torab report paper` prints the hand analysis at the design point of Peng and Sansen and the figures of merit of their Table II. The note "Sizing the ACBC amplifier" explains the procedure and gives the predicted figures.
 
 | command | what it does |
 |---|---|
 | `make record` | runs `torab size` and rewrites `designs/acbc.toml` |
 | `make tables` | sweeps the kit's models again for the gm/Id tables (about a minute) |
-| `torab check` | checks the committed record against the targets |
+| `torab check` | checks the committed record against the targets with the wiring budget |
 | `torab report paper` | the paper's design point, equations (15) to (26), (5) swept, Table II |
 
 ## Building
@@ -75,3 +75,5 @@ The design review of the plan and what covers each of its findings is in the doc
 ## Studies
 
 The folder `studies/` holds small ngspice decks that check a claim of the plan before the part exists, each with a README that gives its results: the start-up leg of the current reference (`studies/startup`) and the supply rejection at 10 kHz (`studies/psrr`). Each is run by hand with `sh studies/NAME/run.sh`, which takes the models from `$PDK_ROOT`. The plan has moved on since both studies, as their READMEs say.
+
+The wiring study (`studies/wiring`) puts the wiring budget on a copy of the committed schematic as ideal capacitors and runs the loop bench on it. `make wiring-study` writes its README with the loop rows at tt, ss and ff and the low-supply yield over 40 samples, and `make wiring-mc300` writes the spread over 300 samples at ss and 1.08 V. Both run outside `make check`, because the copy is never a signed-off cell. `sh studies/wiring/bus.sh` extracts the test buses that give the per-um capacitance of the budget's routes.
