@@ -401,10 +401,10 @@ fn record_keeps_at_most_twelve_finger_sizes() {
         let device = torab::pdk::Device::new(torab::pdk::DeviceKind::Nfet01v8Lvt, 1.0 + 0.05 * extra as f64, 3.0, 1).unwrap();
         over.devices.insert(format!("MEXTRA{extra}"), device);
     }
-    let refusal = design::check(&over, &tables, &targets).unwrap_err();
+    let refusal = design::check(&over, &tables, &targets, &wiring()).unwrap_err();
     println!("{refusal}");
     assert!(refusal.contains(&format!("{} distinct finger sizes, over 12", targets.goal.max_finger_sizes + 1)));
-    assert!(design::check(&record, &tables, &targets).is_ok());
+    assert!(design::check(&record, &tables, &targets, &wiring()).is_ok());
 }
 
 #[test]
@@ -423,10 +423,10 @@ fn a_group_on_a_finger_of_another_length_is_refused() {
     let moved = text.replace("load = { l = 4.0, gm_id = 16.0, finger_of = \"MBP\" }", "load = { l = 2.0, gm_id = 16.0, finger_of = \"MBP\" }");
     assert_ne!(moved, text);
     let targets = Targets::parse(&moved).unwrap();
-    let refusal = design::size(&targets, &tables()).unwrap_err();
+    let refusal = design::size(&targets, &tables(), &wiring()).unwrap_err();
     println!("{refusal}");
     assert!(refusal.contains("M17: the group's L of 2 um is not the L of MBP, 4 um"));
     let missing = text.replace("finger_of = \"MBP\" }", "finger_of = \"MNONE\" }");
-    let refusal = design::size(&Targets::parse(&missing).unwrap(), &tables()).unwrap_err();
+    let refusal = design::size(&Targets::parse(&missing).unwrap(), &tables(), &wiring()).unwrap_err();
     assert!(refusal.contains("no device MNONE"), "{refusal}");
 }

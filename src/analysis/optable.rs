@@ -14,8 +14,9 @@ use crate::sizing::Record;
 pub type Figures = BTreeMap<String, f64>;
 
 /// Devices that are not meant to be saturated, and why.
-pub const NOT_SATURATED: [(&str, &str); 6] = [
+pub const NOT_SATURATED: [(&str, &str); 7] = [
     ("MR", "the reference's resistor, in triode"),
+    ("MRC", "the reference's resistor on ncas, in triode"),
     ("MSU", "the start-up device, off while the reference runs"),
     ("MPU1", "the kick pull-up stack, in triode"),
     ("MPU2", "the kick pull-up stack, in triode"),
