@@ -317,13 +317,19 @@ fn a_probe_on_the_wrong_terminal_fails() {
 
 #[test]
 fn vdsat_far_from_the_tables_fails() {
-    // M14 has the least margin at ff, -40 C, 1.08 V (index 12); its Vdsat is set to the given
-    // multiple of the table's, just inside and just past each bound
+    // M14 sets the least margin at ff, -40 C, 1.08 V (index 12) once M13 and Mxs and Mys there,
+    // and Mx, My and M10 everywhere, are lifted; its Vdsat is set to the given multiple of the
+    // table's, just inside and just past each bound
     let record = record();
     let tables = Tables::read(&root().join("designs/gmid")).unwrap();
     let (low, high) = optable::VDSAT_RATIO;
     for (factor, passes) in [(1.0, true), (low + 0.01, true), (low - 0.01, false), (high - 0.01, true), (high + 0.01, false), (0.5, false), (2.0, false)] {
         let (mut runs, _) = captured();
+        for (_, figures) in runs.iter_mut() {
+            for name in ["Mx", "My", "M10"] {
+                set_margin(figures, name, 0.3);
+            }
+        }
         let (point, figures) = &mut runs[12];
         let ratio = optable::vdsat_ratio(&record, &tables, figures, point, "M14").unwrap();
         let vdsat = figures["vdsat_m14"] * factor / ratio;
