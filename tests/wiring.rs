@@ -439,7 +439,7 @@ fn report_is_written_from_the_runs() {
         "| nominal UGF at ss, 1.08 V | 0.57 MHz or more | 0.552 MHz | | missed |",
         "| v2 | 17.5 | test value 2 |",
         "the phase margin falls by 3.2 degrees at tt, 2.3 degrees at ss, 3.1 degrees at ff,",
-        "do not carry them yet",
+        "The transistors of the schematic in this run carry them.",
     ] {
         assert!(text.contains(expected), "the report lacks '{expected}'");
     }
@@ -494,7 +494,16 @@ fn report_refuses_a_copy_that_does_not_hold_the_budget() {
     let wiring = Wiring::read(&case("good.toml")).unwrap();
     let schematic = std::fs::read_to_string(root().join("cells/acbc.spice")).unwrap();
     let copy = study_copy(&schematic, &wiring, "cells/acbc.spice").unwrap();
-    assert!(!check_copy(&copy, &wiring).unwrap());
+    assert!(check_copy(&copy, &wiring).unwrap(), "the committed transistors carry their junction areas");
+
+    // A schematic whose transistors lack their junction areas is told apart
+    let bare: String = schematic
+        .lines()
+        .map(|line| line.split_whitespace().filter(|word| !["ad=", "as=", "pd=", "ps="].iter().any(|key| word.starts_with(key))).collect::<Vec<_>>().join(" "))
+        .collect::<Vec<_>>()
+        .join("\n");
+    let bare_copy = study_copy(&bare, &wiring, "cells/acbc.spice").unwrap();
+    assert!(!check_copy(&bare_copy, &wiring).unwrap());
 
     // Another value, a lost line, a garbled line, a doubled line
     let cases = [

@@ -13,19 +13,35 @@ Each device group has a length and a gm/Id in the targets. The procedure looks u
 | second stage, L = 2 um | 0.5 uA | Mi0 (2), M2 (3), Ma (2) |
 | inverter, L = 1 um | 1 uA | Mi (1), M30 (33) |
 
+A group whose size is set only by its current can repeat another group's finger (`finger_of` in the targets) and takes as many of those fingers as its width at its own gm/Id asks for. The load mirror M17 and M18 (7 fingers each) and the ac-path diode Ma1 (1 finger) repeat the pbias finger of 5.58/4 um, the injection devices Mx and My repeat the cascode finger of 3.14/1 um, and the reference's nfets MN1, MN2 and MPD are given at the second stage's finger of 3.795/2 um. The record then holds 12 distinct finger sizes instead of 16, and `torab check` refuses more than 12, because each finger size costs a finger cell of about 1 KB in the amplifier's GDS.
+
 The currents that follow from the finger counts are written into the record (`id_ua`), together with each device's nets. The folding current is then 0.725 uA, the inverter current 1 uA, the second stage's 1.5 uA, the output current 33 uA and the current of Ma1 0.25 uA, so A2h is close to the current ratio (I2 + Ia) / Ia1.
 
-The input pair takes the fewest 10 um fingers per side that bring the offset estimate to 2 mV, and then gives fingers back until the cascode bias can hold every saturated device 0.1 V over its Vdsat at all 18 points (tt, ss and ff, -40 C, 27 C and 125 C, 1.2 V and 1.08 V), as long as the offset stays under 2.4 mV. A wide pair sits low at ff and 125 C and squeezes the pair and its sink (design review S16). For each pair width the current of the ncas diode is searched from 0.25 uA to 3 uA for the largest least margin. Cm and Cx then take the unit count that gives the GBW target of 0.88 MHz at tt, the point is checked against the bound (17), and units are added until the node model shows 60 degrees at tt and 55 degrees at ss and ff, 7 dB of gain margin, and a closed loop that settles.
+The input pair takes the fewest 10 um fingers per side that bring the offset estimate to 2 mV, and then gives fingers back until the cascode bias can hold every saturated device 0.1 V over its Vdsat at all 18 points (tt, ss and ff, -40 C, 27 C and 125 C, 1.2 V and 1.08 V), as long as the offset stays under 2.4 mV. A wide pair sits low at ff and 125 C and squeezes the pair and its sink (design review S16). The current of the ncas diode is given (1.75 uA), because the gate of the reference's resistor MRC hangs on ncas and that current therefore takes part in setting the reference's. Cm and Cx then take the unit count that gives the GBW target of 0.88 MHz at tt, the point is checked against the bound (17), and units are added until the node model with the wiring budget shows 60 degrees at tt and 55 degrees at ss and ff, 4 dB of gain margin, and a closed loop that settles. That gives 17 units.
 
 ## Unity-gain frequency at the low supply
 
-Row low_supply_yield asks for 0.5 MHz of unity-gain frequency at ss, 27 C and 1.08 V in 38 of 40 mismatch samples, and the reference current there is 0.80 times its value at 1.2 V, mostly because the triode resistor MR has its gate on VDD. With a GBW target of 0.74 MHz (19 Cm units) and the reference at the study's 4/2.5 um pfets, the schematic gave 0.41 to 0.55 MHz over the 40 samples (2 of 40 met, `signoff sim signoff/acbc.toml loop --schematic --corner ss`). The GBW target is now 0.88 MHz (16 Cm units), the gain-margin goal of the node model 7 dB, which the schematic's loop bench reads as 7.9 dB at ff, and the reference's pfets MP1, MP2 and the nbias feed MFN are 8 fingers of 4/2.5 um each, with MN1, MN2 and MPD four times the study's width at the same length. Sixteen fingers cut the spread further, but at ff and 125 C they left MP2 so little Vsd in weak inversion that the mirror MP1 to MP2 lost its ratio and Iq rose by 6 uA. The wider pfets cut the spread of the tail current, which their mismatch set, and the same run gives 0.51 to 0.60 MHz and 40 of 40 samples. Neither a 0.2 V step nor a power-up leaves the schematic in a limit cycle at tt, ss or ff, and every power-up run starts.
+Row low_supply_yield asks for 0.5 MHz of unity-gain frequency at ss, 27 C and 1.08 V in 38 of 40 mismatch samples, and the reference current there was 0.80 times its value at 1.2 V, mostly because the triode resistor MR had its gate on VDD. With a GBW target of 0.74 MHz (19 Cm units) and the reference at the study's 4/2.5 um pfets, the schematic gave 0.41 to 0.55 MHz over the 40 samples (2 of 40 met, `signoff sim signoff/acbc.toml loop --schematic --corner ss`). The GBW target is now 0.88 MHz, and the reference's pfets MP1, MP2 and the nbias feed MFN are 8 fingers of 4/2.5 um each. Sixteen fingers cut the spread further, but at ff and 125 C they left MP2 so little Vsd in weak inversion that the mirror MP1 to MP2 lost its ratio and Iq rose by 6 uA.
+
+Once every transistor carries its drain and source areas and the wiring budget is on the nets, the phase margin at ff and the unity-gain frequency at ss and 1.08 V pull against each other, because both follow gm1 / Cm and the two points lie a factor of about 2 apart. The targets are 52 degrees at ff, 0.57 MHz nominal at ss and 1.08 V, and 40 of 40 samples there. These attempts were run with `signoff sim signoff/acbc.toml loop` on copies of the schematic. The first three used the extracted pair, sinks and load (with their own wiring) and a smaller routing estimate of about 250 fF in all, the last the budget of `designs/wiring.toml` (1587 fF).
+
+| attempt | PM at ff (deg) | UGF at ss, 1.08 V (MHz) | what limits it |
+|---|---|---|---|
+| MR on VDD, Cm 16, 17, 18 units | 48.9, 51.7, 54.1 | 0.554, 0.520, 0.491 | about 3 degrees per unit, and 6 percent of UGF |
+| MR on VDD, Ca 12 units instead of 10 | 49.2 | | 0.3 degree |
+| MR on VDD, output current 36 uA instead of 33 | 50.5 | 0.552 | Iq 60.0 uA at ff, 27 C, the row's limit |
+| MR on ncas alone (0.6/1.5 um), Cm 17 | 51.9 | 0.590 | Iq 70.1 uA at ff, 125 C, 42.7 uA at ff, -40 C |
+| MR on VDD (0.6/10 um) beside MRC on ncas (3 fingers of 0.6/10 um), Cm 17 | 51.7 | 0.561 | Iq at most 59.9 uA over the 18 points |
+| the same with the budget, Cm 17 | 49.3 | 0.577 | the wiring budget |
+| the same with the budget, Cm 18 | 52.4 | 0.543 | 36 of 40 samples on the plain schematic |
+
+The record keeps the split resistor and 17 units. It is the one that meets every binding row on the plain schematic (40 of 40 samples at ss and 1.08 V, 0.561 MHz nominal), and with the budget it misses the phase margin at ff (49.3 degrees). Eighteen units meet 52 degrees with the budget but leave the plain schematic 36 of 40 samples. The study "Wiring budget" gives the figures of the committed record with the budget.
 
 ## Bias reference
 
-The reference, its start-up leg and the pfet MFN that feeds the nbias diode are given in the targets (`[fixed]`) from the study "Start-up leg for the bias reference": the triode nfet MR at 0.6/5 um with its gate on VDD, the native nfet_03v3_nvt MSU at 0.5/0.8 um from pgate to ngate with its gate on kick, and three pull-up pfets MPU1 to MPU3 at 0.42/20 um, at the study's sizes, and MP1 and MP2 at 8 fingers of 4/2.5 um, MN1 at 8 and MN2 at 32 fingers of 4/1.5 um and the pull-down MPD at 4 fingers of 4/1.5 um, four times the study's widths for MN1, MN2 and MPD and eight times for MP1 and MP2. The pbias diode is fed by MFP, a copy of the nbias diode MBN at L = 8 um. In an operating point of the schematic at tt, 27 C and 1.2 V (`make op-table`), an nfet from ngate at the reference's 1.5 um put 7.6 percent more current into pbias than the reference carries, because its drain sits 0.28 V above that of MN1, and the long copy cuts that to 3.8 percent. The ncas diode is fed by MFC, a pfet on pgate made of MP2's finger, as many as the chosen ncas current needs, because the kit's models are binned by finger width and a wider finger carries a different current density in weak inversion (one 7 um finger gave 1.49 uA where 1.75 uA was drawn).
+The reference, its start-up leg and the pfet MFN that feeds the nbias diode are given in the targets (`[fixed]`) from the study "Start-up leg for the bias reference": the native nfet_03v3_nvt MSU at 0.5/0.8 um from pgate to ngate with its gate on kick, three pull-up pfets MPU1 to MPU3 at 0.42/20 um, MP1 and MP2 at 8 fingers of 4/2.5 um, MN1 at 8 and MN2 at 32 fingers of 3.795/2 um, and the pull-down MPD at 4 fingers of 3.795/2 um. The resistor is split. MR (0.6/10 um) has its gate on VDD, and MRC (3 fingers of 0.6/10 um) beside it has its gate on ncas, which the reference itself feeds through MFC. MRC carries most of the branch current, so the resistance no longer follows VDD one to one. A resistor on ncas alone left the branch current 14 percent apart between 1.08 V and 1.2 V instead of 23 percent, but made it rise with temperature, so that Iq reached 70.1 uA at ff, 125 C and 1.2 V. The split keeps Iq between 61.0 uA (ff, -40 C) and 57.4 uA (ff, 125 C) at 1.2 V, and the branch current falls by 15 percent from 1.2 V to 1.08 V at tt. MRC's gate adds a loop of positive feedback through ncas, whose gain stays under one, and every power-up run at the 18 points starts. The pbias diode is fed by MFP, a copy of the nbias diode MBN at L = 8 um. The ncas diode is fed by MFC, a pfet on pgate made of MP2's finger, because the kit's models are binned by finger width and a wider finger carries a different current density in weak inversion (one 7 um finger gave 1.49 uA where 1.75 uA was drawn).
 
-The node model leaves the reference out, and the reference current at each of the 18 points is scaled by the ratio that the study "Start-up leg for the bias reference" measured for its beta multiplier, from 0.644 (ss, 125 C, 1.08 V) to 1.367 (ff, -40 C, 1.2 V). Every current of the amplifier is taken to follow that ratio.
+The node model leaves the reference out, and the reference current at each of the 18 points is scaled by the drain current of MP2 in the schematic's operating point against its value at tt, 27 C and 1.2 V, from 0.741 (ss, 125 C, 1.08 V) to 1.285 (ff, -40 C, 1.2 V). Every current of the amplifier is taken to follow that ratio.
 
 ## Node model
 
@@ -35,7 +51,9 @@ Without Ca the second stage is an integrator, and the node model of the committe
 
 ## Gain margin
 
-The first schematic had its second stage (Mi0, M2, Ma) at L = 4 um. Their gates load vi, whose only conductance is the diode Mi0 at 1 uA, and put a pole near 2.5 MHz inside the loop. The node model and an ac run of the schematic both showed a phase margin of 58 to 72 degrees but only 2.5 to 6 dB of gain margin, and the schematic, once started from a VDD ramp or stepped by 0.2 V, fell into a limit cycle near 1 MHz in which v2 swung between 0 V and 0.8 V. The second stage now runs at L = 2 um, which puts the vi pole near 10 MHz, and at 1.5 uA, which keeps R2 over 2 MOhm at that length. `torab size` requires 8 dB of gain margin at tt, ss and ff, read where the phase first falls through -180 degrees above the unity-gain frequency. On the schematic, ac runs of the loop broken by a large inductor give 9.5 to 13.2 dB at tt, ss and ff at 27 C and 1.2 V and at ss, -40 C and 125 C at 1.08 V, and every run of `signoff sim signoff/acbc.toml powerup --schematic` settles.
+The first schematic had its second stage (Mi0, M2, Ma) at L = 4 um. Their gates load vi, whose only conductance is the diode Mi0 at 1 uA, and put a pole near 2.5 MHz inside the loop. The node model and an ac run of the schematic both showed a phase margin of 58 to 72 degrees but only 2.5 to 6 dB of gain margin, and the schematic, once started from a VDD ramp or stepped by 0.2 V, fell into a limit cycle near 1 MHz in which v2 swung between 0 V and 0.8 V. The second stage now runs at L = 2 um, which puts the vi pole near 10 MHz, and at 1.5 uA, which keeps R2 over 2 MOhm at that length. `torab size` required 7 dB of gain margin in the node model at tt, ss and ff, read where the phase first falls through -180 degrees above the unity-gain frequency. On the schematic, ac runs of the loop broken by a large inductor give 9.5 to 13.2 dB at tt, ss and ff at 27 C and 1.2 V and at ss, -40 C and 125 C at 1.08 V, and every run of `signoff sim signoff/acbc.toml powerup --schematic` settles.
+
+With the wiring budget no Cm under 24 units leaves 7 dB in the node model, and 24 units put the unity-gain frequency at ss under 0.5 MHz. The goal is therefore 4 dB, which 17 units meet (4.4 dB at ff in the node model). The plain schematic starts at every one of the 18 power-up points and settles after the 0.2 V steps. The study copy with the budget does not. After the 1 us ramp at -40 C, and at ss, 27 C, OUT and Iq swing in a limit cycle near 2.5 MHz (about 70 mV on OUT), while the loop bench at tt, -40 C reads 7.7 dB of gain margin there. That is listed as an open item (`torab:miss:wiring_limit_cycle`) until the extracted amplifier gives the real wiring.
 
 ## Predicted figures of the committed record
 

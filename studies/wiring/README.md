@@ -34,25 +34,23 @@ The loop bench runs at 27 C and 1.2 V. The plain columns give the committed sche
 
 | corner | DC gain (dB) | UGF (MHz) | PM (deg) | Iq (uA) | plain: UGF (MHz), PM (deg) | model from op: UGF, PM | model from tables: UGF, PM |
 |---|---|---|---|---|---|---|---|
-| tt | 114.1 | 0.850 | 59.9 | 48.3 | 0.821, 63.5 | 0.832 (-2.2 %), 62.1 (+2.1) | 0.822 (-3.4 %), 64.0 (+4.1) |
-| ss | 114.1 | 0.653 | 65.7 | 42.0 | 0.637, 68.3 | 0.643 (-1.6 %), 67.3 (+1.6) | 0.644 (-1.4 %), 68.4 (+2.7) |
-| ff | 113.8 | 1.112 | 52.4 | 55.4 | 1.058, 57.5 | 1.078 (-3.1 %), 55.3 (+3.0) | 1.058 (-4.9 %), 58.0 (+5.7) |
+| tt | 114.1 | 0.906 | 57.7 | 48.3 | 0.870, 61.8 | 0.883 (-2.5 %), 60.1 (+2.3) | 0.875 (-3.4 %), 62.1 (+4.4) |
+| ss | 114.1 | 0.695 | 64.0 | 42.0 | 0.675, 66.8 | 0.683 (-1.8 %), 65.7 (+1.7) | 0.685 (-1.5 %), 66.9 (+2.9) |
+| ff | 113.8 | 1.187 | 49.3 | 55.4 | 1.120, 55.4 | 1.146 (-3.5 %), 52.8 (+3.5) | 1.129 (-4.9 %), 55.5 (+6.2) |
 
-With the budget the phase margin falls by 3.5 degrees at tt, 2.6 degrees at ss, 5.1 degrees at ff, and the unity-gain frequency moves by +3.6 percent at tt, +2.6 percent at ss, +5.1 percent at ff.
+With the budget the phase margin falls by 4.0 degrees at tt, 2.9 degrees at ss, 6.1 degrees at ff, and the unity-gain frequency moves by +4.1 percent at tt, +2.9 percent at ss, +6.0 percent at ff.
 
 ## Low supply
 
-At ss, 27 C and 1.08 V the nominal run gives 113.0 dB, 0.543 MHz, 67.2 degrees and 34.5 uA, and the node model from the tables 0.551 MHz and 69.0 degrees. Over 40 mismatch samples, 38 met rows 1 to 4 (a yield of 0.950). The least unity-gain frequency was 0.497 MHz (sample 39) and the least phase margin 64.9 degrees (sample 16). The unity-gain frequency had a mean of 0.5425 MHz and a sigma of 0.0236 MHz.
-
-The samples that missed: 2 under row ugf.
+At ss, 27 C and 1.08 V the nominal run gives 113.0 dB, 0.577 MHz, 65.5 degrees and 34.5 uA, and the node model from the tables 0.585 MHz and 67.5 degrees. Over 40 mismatch samples, 40 met rows 1 to 4 (a yield of 1.000). The least unity-gain frequency was 0.516 MHz (sample 26) and the least phase margin 61.0 degrees (sample 22). The unity-gain frequency had a mean of 0.5776 MHz and a sigma of 0.0296 MHz.
 
 ## Targets with the budget
 
 | target | goal | with the budget | plain schematic | status |
 |---|---|---|---|---|
-| phase margin at ff | 52 deg or more | 52.4 deg | 57.5 deg | met |
-| samples meeting rows 1 to 4 at ss, 1.08 V | 40 of 40 | 38 of 40 | | missed |
-| nominal UGF at ss, 1.08 V | 0.57 MHz or more | 0.543 MHz | | missed |
+| phase margin at ff | 52 deg or more | 49.3 deg | 55.4 deg | missed |
+| samples meeting rows 1 to 4 at ss, 1.08 V | 40 of 40 | 40 of 40 | | met |
+| nominal UGF at ss, 1.08 V | 0.57 MHz or more | 0.577 MHz | | met |
 
 ## Running the study
 

@@ -4,13 +4,13 @@ The study copy of the amplifier with its wiring budget (see the study "Wiring bu
 
 | figure | value |
 |---|---|
-| samples meeting rows 1 to 4 | 278 of 300 (0.927) |
-| nominal UGF | 0.5426 MHz |
-| mean UGF over the samples | 0.5424 MHz |
-| sigma of the UGF (n - 1) | 0.0290 MHz |
-| least UGF | 0.4336 MHz (sample 198) |
-| least PM | 62.97 deg (sample 106) |
+| samples meeting rows 1 to 4 | 297 of 300 (0.990) |
+| nominal UGF | 0.5774 MHz |
+| mean UGF over the samples | 0.5769 MHz |
+| sigma of the UGF (n - 1) | 0.0339 MHz |
+| least UGF | 0.4863 MHz (sample 101) |
+| least PM | 58.14 deg (sample 115) |
 | samples under row dc_gain | 0 |
-| samples under row ugf | 22 |
+| samples under row ugf | 3 |
 | samples under row phase_margin | 0 |
 | samples under row iq | 0 |
