@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of the amplifier was reviewed once before any design work, by reviewers who worked cases by hand and with small node models and ran no circuit simulation. A second reading of the plan and the specification added two more cases (S1 and S2), and a third and fourth round, worked by hand and on a transistor-level sizing, added S3 to S16. Each row below gives the failing case, the change to the plan, and the test or run that must show it. A row whose test or run is not built yet says so, and its item stays in ``signoff/pending``.
+The plan of the amplifier was reviewed once before any design work, by reviewers who worked cases by hand and with small node models and ran no circuit simulation. A second reading of the plan and the specification added two more cases (S1 and S2), and a third and fourth round, worked by hand and on a transistor-level sizing, added S3 to S16. A fifth round on the layout, worked on copies of the schematic, added L1 to L5. Each row below gives the failing case, the change to the plan, and the test or run that must show it. A row whose test or run is not built yet says so, and its item stays in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -142,3 +142,28 @@ The plan of the amplifier was reviewed once before any design work, by reviewers
      - At ff and 125 C the pair device and its sink share the tail voltage, and with 10/16 um sinks no cascode bias gives both 0.1 V.
      - Sinks in deeper weak inversion from a bias diode of the same L, ncas from a short diode, Mi at 3/1 um with M30 at 90/1 um, Ma1 at 5/2 um.
      - Built on the schematic. The sinks run at gm/Id 22 at L = 8 um (8 fingers of 6.54 um each) from a diode of the same finger and length, ncas comes from a 0.42/1.7 um diode, Mi is 2.135/1 um with M30 at 33 such fingers, and Ma1 is 5.39/4 um. On the schematic no saturated device keeps less than 0.117 V at the 18 points (M14 at ff, -40 C, 1.08 V), against 0.103 V predicted by the node model (M13 at ss, -40 C, 1.08 V). Not built yet: ``make crossings``.
+   * - L1
+     - serious
+     - The schematic gave no transistor its drain and source areas, so no junction capacitance was simulated. On a copy at ff the extracted primitives with their junction areas took the phase margin from 54.8 to 52.2 degrees, a low routing estimate to 51.5 and the undrawn cells' wiring to 49.9, and the low-supply yield at ss and 1.08 V fell to 38 of 40.
+     - The crate writes ad, as, pd and ps of every finger from its diffusion strips, and the sizing is closed with the junctions and a per-net wiring budget, for 52 degrees at ff, 40 of 40 samples and a nominal unity-gain frequency of 0.57 MHz at ss and 1.08 V.
+     - Partly built. Every transistor of every generated schematic carries its four values from the strips that the rows draw, and ``make check-junctions`` compares them net by net with ``signoff extract`` on the five primitives with transistors, within 5 percent (every net agrees exactly). ``designs/wiring.toml`` gives 15 nets 1,587 fF in all, and the node model and ``torab size`` read it. The bias resistor is split between VDD and ncas and the record has 17 Cm units (note "Sizing the ACBC amplifier"). On the plain schematic the loop bench gives 61.8, 66.8 and 55.4 degrees at tt, ss and ff, with 0.561 MHz and 40 of 40 samples at ss and 1.08 V. With the budget (study "Wiring budget") it gives 57.7, 64.0 and 49.3 degrees, 0.577 MHz and 40 of 40 samples, and 297 of 300 samples with a sigma of 0.0339 MHz. Not met: 52 degrees at ff with the budget, which 18 units reach (52.4 degrees) at the cost of the low-supply row on the plain schematic (36 of 40). The study copy falls into a limit cycle after a 1 us ramp at 9 of the 18 power-up points (``torab:miss:wiring_limit_cycle``). Not built yet: the row on the extracted netlist.
+   * - L2
+     - serious
+     - The GDS budget left out the finger cells. Sixteen finger sizes at about 1 KB each, and rows of single jumpers and vias, put the amplifier near 55 KB against 51,200 bytes.
+     - One finger cell for each size shared by every row, jumpers and vias in pattern cells, few finger sizes, 38,000 bytes for the library of group cells and 49,000 bytes for the amplifier.
+     - Partly built. The load, the ac-path diode, the injection devices and the reference's nfets repeat another group's finger, so the record holds 12 distinct finger sizes instead of 16, and ``torab check`` refuses more than 12 (tests at 12 and 13). Not built yet: the shared finger cells, the pattern cells and the library budget, which come with the group cells.
+   * - L3
+     - serious
+     - Probe labels of inner nets in the top cell would fail the LEF check, which compared the LEF pins with every label.
+     - Probe labels are text without a pin shape, listed per cell, and the LEF check compares pins with the labels on pin shapes.
+     - Not built yet: it comes with the amplifier's layout, the first cell with probe labels.
+   * - L4
+     - minor
+     - With the MIM arrays in the left column, v2 and va would run 90 to 150 um.
+     - MIM column in the middle, Ca at the level of the gain cell, M20, Ma0 and Ma1 in the output cell.
+     - Partly built. The wiring budget takes its route lengths from this floorplan (35 um for v2 and va). Not built yet: the extracted wiring against the budget.
+   * - L5
+     - minor
+     - Resistance extraction adds run time and nothing measurable at these frequencies.
+     - Extraction with "c", and "rc" timed once against it on the loop and power-up benches.
+     - Not built yet: it needs the extracted amplifier.

@@ -53,36 +53,36 @@ Without Ca the second stage is an integrator, and the node model of the committe
 
 The first schematic had its second stage (Mi0, M2, Ma) at L = 4 um. Their gates load vi, whose only conductance is the diode Mi0 at 1 uA, and put a pole near 2.5 MHz inside the loop. The node model and an ac run of the schematic both showed a phase margin of 58 to 72 degrees but only 2.5 to 6 dB of gain margin, and the schematic, once started from a VDD ramp or stepped by 0.2 V, fell into a limit cycle near 1 MHz in which v2 swung between 0 V and 0.8 V. The second stage now runs at L = 2 um, which puts the vi pole near 10 MHz, and at 1.5 uA, which keeps R2 over 2 MOhm at that length. `torab size` required 7 dB of gain margin in the node model at tt, ss and ff, read where the phase first falls through -180 degrees above the unity-gain frequency. On the schematic, ac runs of the loop broken by a large inductor give 9.5 to 13.2 dB at tt, ss and ff at 27 C and 1.2 V and at ss, -40 C and 125 C at 1.08 V, and every run of `signoff sim signoff/acbc.toml powerup --schematic` settles.
 
-With the wiring budget no Cm under 24 units leaves 7 dB in the node model, and 24 units put the unity-gain frequency at ss under 0.5 MHz. The goal is therefore 4 dB, which 17 units meet (4.4 dB at ff in the node model). The plain schematic starts at every one of the 18 power-up points and settles after the 0.2 V steps. The study copy with the budget does not. After the 1 us ramp at -40 C, and at ss, 27 C, OUT and Iq swing in a limit cycle near 2.5 MHz (about 70 mV on OUT), while the loop bench at tt, -40 C reads 7.7 dB of gain margin there. That is listed as an open item (`torab:miss:wiring_limit_cycle`) until the extracted amplifier gives the real wiring.
+With the wiring budget no Cm under 24 units leaves 7 dB in the node model, and 24 units put the unity-gain frequency at ss under 0.5 MHz. The goal is therefore 4 dB, which 17 units meet (4.4 dB at ff in the node model). The plain schematic starts at every one of the 18 power-up points and settles after the 0.2 V steps. The study copy with the budget does not. After the 1 us ramp at 9 of the 18 points (every point at -40 C, ss at 27 C, and ff at 27 C and 1.08 V), OUT and Iq swing in a limit cycle near 2.5 MHz, with OUT about 70 mV off INP 100 us after the ramp (`signoff sim signoff/acbc.toml powerup --schematic` on the study copy). The slow ramp starts at every point. That is listed as an open item (`torab:miss:wiring_limit_cycle`) until the extracted amplifier gives the real wiring.
 
 ## Predicted figures of the committed record
 
-These figures were printed by `make record` (`torab size`) from the committed targets and tables with 2 fF of wiring on every inner node, before the node model read the wiring budget. They are predictions of the node model, not measurements. With the budget, `torab check` refuses this record (59.7 degrees at tt and 52.2 degrees at ff, under their goals, and 3.9 to 6.8 dB of gain margin at the three corners, under 7 dB), and `torab size` closes the margins with 24 Cm units instead of 16, which puts the node model's unity-gain frequency at 0.46 MHz at ss. The transistor benches of the schematic will replace them in the datasheet.
+These figures were printed by `make record` (`torab size`) from the committed targets, tables and wiring budget. They are predictions of the node model, not measurements, and the loop bench of the schematic reads lower phase margins (note "Loop gain of the ACBC amplifier", study "Wiring budget").
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| GBW = gm1 / (2 pi Cm) | 0.895 MHz | 0.689 MHz | 1.160 MHz |
-| unity-gain frequency of the loop | 0.891 MHz | 0.684 MHz | 1.159 MHz |
-| p_nd2 = (Ai A2h gm3 + gmf) / (2 pi CL) | 4.32 MHz | 3.83 MHz | 4.83 MHz |
-| p_nd3 = 1 / (2 pi Ra C2) | 6.25 MHz | 5.70 MHz | 6.76 MHz |
-| phase margin, node model | 63.9 deg | 68.1 deg | 58.5 deg |
-| phase margin, equation (25) | 78.3 deg | 79.8 deg | 76.5 deg |
-| gain margin, node model | 8.7 dB | 10.1 dB | 7.2 dB |
-| DC loop gain | 114.4 dB | 114.2 dB | 114.6 dB |
-| supply rejection at 10 kHz | 65.9 dB | 61.9 dB | 69.4 dB |
-| Iq | 45.9 uA | 39.3 uA | 53.3 uA |
-| Ai = gm(Mi) / gm(Mi0) | 0.523 | 0.551 | 0.492 |
-| A2h | 14.6 | 14.1 | 15.3 |
+| GBW = gm1 / (2 pi Cm) | 0.843 MHz | 0.670 MHz | 1.062 MHz |
+| unity-gain frequency of the loop | 0.875 MHz | 0.685 MHz | 1.129 MHz |
+| p_nd2 = (Ai A2h gm3 + gmf) / (2 pi CL) | 4.30 MHz | 3.92 MHz | 4.68 MHz |
+| p_nd3 = 1 / (2 pi Ra C2) | 4.02 MHz | 3.76 MHz | 4.27 MHz |
+| phase margin, node model | 62.1 deg | 66.9 deg | 55.5 deg |
+| phase margin, equation (25) | 78.9 deg | 80.3 deg | 77.2 deg |
+| gain margin, node model | 5.9 dB | 7.2 dB | 4.4 dB |
+| DC loop gain | 114.6 dB | 114.4 dB | 114.7 dB |
+| supply rejection at 10 kHz | 62.9 dB | 60.0 dB | 65.4 dB |
+| Iq | 45.9 uA | 40.7 uA | 51.6 uA |
+| Ai = gm(Mi) / gm(Mi0) | 0.523 | 0.550 | 0.495 |
+| A2h | 14.5 | 14.0 | 15.2 |
 
-At tt, gm1 is 18.5 uS, Cm 3.30 pF (16 units of 10 by 10 um), Ca 2.06 pF, C1 0.27 pF, C2 0.096 pF, R2 2.58 MOhm and Ra 266 kOhm. The offset estimate is 2.16 mV (pair 1.06 mV, sinks 0.56 mV, load 0.93 mV, injection sinks 0.20 mV, the root sum of squares times the square root of 2), over the 2 mV design goal and under the 3 mV limit. The least headroom is 0.103 V (M13 at ss, -40 C, 1.08 V), and Iq reaches 62.8 uA at ff, -40 C and 1.2 V, a crossing point outside the locked rows. Mi holds 83 percent of the variance of the output current in the estimate, which counts the output current path alone. The operating-point table of the schematic (note "Operating point of the ACBC amplifier") gives the measured figures beside these, including each device's share of the variance of the whole Iq.
+At tt, gm1 is 18.5 uS, Cm 3.50 pF (17 units of 10 by 10 um), Ca 2.06 pF, C1 0.35 pF, C2 0.15 pF with the budget, R2 2.58 MOhm and Ra 264 kOhm. The offset estimate is 2.18 mV (pair 1.06 mV, sinks 0.56 mV, load 0.95 mV, injection sinks 0.20 mV, the root sum of squares times the square root of 2), over the 2 mV design goal and under the 3 mV limit. The least headroom is 0.105 V (M13 at ss, -40 C, 1.08 V). Mi holds 83 percent of the variance of the output current in the estimate, which counts the output current path alone. The operating-point table of the schematic (note "Operating point of the ACBC amplifier") gives the measured figures beside these, including each device's share of the variance of the whole Iq.
 
 ## Limits of the estimate
 
-- A2h comes out at 14.6 rather than 8, because Ma1 at 5.39/4 um runs at a lower gm/Id than M2 and Ma, which keeps Ma0 0.1 V over its Vdsat at ff and 125 C.
-- The reference's current at each point is scaled by the study's ratios, which were measured on the study's smaller devices, so the predicted Iq lies 1 to 6 uA from the schematic's (note "Operating point of the ACBC amplifier").
+- A2h comes out at 14.5 rather than 8, because Ma1 at 5.58/4 um runs at a lower gm/Id than M2 and Ma, which keeps Ma0 0.1 V over its Vdsat at ff and 125 C.
+- The reference's current at each point is scaled by MP2's current in the schematic's operating point, and every other current is taken to follow it (note "Operating point of the ACBC amplifier").
 - Cascode body effect enters the node voltages through the tables' 0.2 V body-bias curves, but the node model leaves out gmb.
 - The tables are swept at 5 um fingers. The kit's models are binned by width, and ngspice puts the Vsg of the pair's 10 um fingers 10 mV above the table's value at the same current density (test `table_bias_of_the_pair_agrees_with_ngspice`, 0.293 V against 0.283 V). The cascode M16 at 3.14 um agrees within 5 mV.
-- Junction capacitance is an estimate from the kit's junction parameters, because the schematic's devices carry no drain area.
+- The node model's drain junction capacitance is an estimate per um of finger width, while the schematic's transistors carry their drawn drain and source areas.
 - The bound (17) leans on (16), which leaves out the zero that cancels p_nd1, so it is more cautious than (5): at the paper's point with gm1 at twice the bound, (5) still shows 28 degrees.
 - Equation (5) reads 2.8 degrees above the exact Fig. 1 circuit at the record's point, because assumptions (2) to (4) hold only loosely there (R2 / Ra about 10, Cm / C1 about 12, Ca / C2 about 21). That comparison is a listed miss (`torab:miss:eq5_at_record`).
 
