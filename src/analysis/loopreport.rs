@@ -98,6 +98,18 @@ pub fn compare_second_method(probe: &BenchRun, broken: &BenchRun) -> Result<Stri
     Ok(line)
 }
 
+/// The node model's UGF and phase margin, each followed by its difference from the bench's.
+pub fn model_beside_bench(op: &OperatingPoint, wiring: &Wiring, bench_ugf_mhz: f64, bench_pm_deg: f64) -> Result<String, String> {
+    let figures = op.loop_figures(wiring)?;
+    let ugf = figures.ugf_hz / 1e6;
+    Ok(format!(
+        "{ugf:.3} ({:+.1} %), {:.1} ({:+.1})",
+        100.0 * (ugf / bench_ugf_mhz - 1.0),
+        figures.pm_deg,
+        figures.pm_deg - bench_pm_deg
+    ))
+}
+
 /// Writes the report from the loop runs at tt, ss and ff, the broken loop at tt and the op runs.
 pub fn report(
     record: &Record,
@@ -124,16 +136,7 @@ pub fn report(
     for (point, figures) in &ops {
         let bench = one(probe, point)?;
         let condition = targets.condition(&point.corner, point.temp, point.vdd)?;
-        let model = |op: OperatingPoint| -> Result<String, String> {
-            let figures = op.loop_figures(&wiring)?;
-            let ugf = figures.ugf_hz / 1e6;
-            Ok(format!(
-                "{ugf:.3} ({:+.1} %), {:.1} ({:+.1})",
-                100.0 * (ugf / bench.ugf_mhz - 1.0),
-                figures.pm_deg,
-                figures.pm_deg - bench.pm_deg
-            ))
-        };
+        let model = |op: OperatingPoint| model_beside_bench(&op, &wiring, bench.ugf_mhz, bench.pm_deg);
         let from_op = model(OperatingPoint::from_run(record, figures, &condition).map_err(|e| format!("{}: {e}", point.label()))?)?;
         let from_tables = model(OperatingPoint::of(record, tables, &condition)?)?;
         let _ = writeln!(

@@ -9,6 +9,7 @@ use crate::analysis::datasheet::{SpecRow, Value};
 use crate::analysis::design::{Targets, CORNERS};
 use crate::analysis::gmid::Tables;
 use crate::analysis::loopbench::Limits;
+use crate::analysis::loopreport::model_beside_bench;
 use crate::analysis::optable::{at_points, parse_log, parse_point, Figures, Point};
 use crate::analysis::wiring::{Wiring, NETS};
 use crate::sizing::Record;
@@ -376,16 +377,7 @@ pub fn report(
         let bench = loop_row(runs.corners, &point.corner).map_err(|e| format!("study run: {e}"))?;
         let plain = loop_row(runs.plain, &point.corner).map_err(|e| format!("plain run: {e}"))?;
         let condition = targets.condition(&point.corner, point.temp, point.vdd)?;
-        let model = |op: OperatingPoint| -> Result<String, String> {
-            let figures = op.loop_figures(wiring)?;
-            let ugf = figures.ugf_hz / 1e6;
-            Ok(format!(
-                "{ugf:.3} ({:+.1} %), {:.1} ({:+.1})",
-                100.0 * (ugf / bench.ugf_mhz - 1.0),
-                figures.pm_deg,
-                figures.pm_deg - bench.pm_deg
-            ))
-        };
+        let model = |op: OperatingPoint| model_beside_bench(&op, wiring, bench.ugf_mhz, bench.pm_deg);
         let from_op = model(OperatingPoint::from_run(record, op, &condition).map_err(|e| format!("{}: {e}", point.label()))?)?;
         let from_tables = model(OperatingPoint::of(record, tables, &condition)?)?;
         let _ = writeln!(

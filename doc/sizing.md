@@ -39,7 +39,7 @@ The record keeps the split resistor and 17 units. It is the one that meets every
 
 ## Bias reference
 
-The reference, its start-up leg and the pfet MFN that feeds the nbias diode are given in the targets (`[fixed]`) from the study "Start-up leg for the bias reference": the native nfet_03v3_nvt MSU at 0.5/0.8 um from pgate to ngate with its gate on kick, three pull-up pfets MPU1 to MPU3 at 0.42/20 um, MP1 and MP2 at 8 fingers of 4/2.5 um, MN1 at 8 and MN2 at 32 fingers of 3.795/2 um, and the pull-down MPD at 4 fingers of 3.795/2 um. The resistor is split. MR (0.6/10 um) has its gate on VDD, and MRC (3 fingers of 0.6/10 um) beside it has its gate on ncas, which the reference itself feeds through MFC. MRC carries most of the branch current, so the resistance no longer follows VDD one to one. A resistor on ncas alone left the branch current 14 percent apart between 1.08 V and 1.2 V instead of 23 percent, but made it rise with temperature, so that Iq reached 70.1 uA at ff, 125 C and 1.2 V. The split keeps Iq between 61.0 uA (ff, -40 C) and 57.4 uA (ff, 125 C) at 1.2 V, and the branch current falls by 15 percent from 1.2 V to 1.08 V at tt. MRC's gate adds a loop of positive feedback through ncas, whose gain stays under one, and every power-up run at the 18 points starts. The pbias diode is fed by MFP, a copy of the nbias diode MBN at L = 8 um. The ncas diode is fed by MFC, a pfet on pgate made of MP2's finger, because the kit's models are binned by finger width and a wider finger carries a different current density in weak inversion (one 7 um finger gave 1.49 uA where 1.75 uA was drawn).
+The reference, its start-up leg and the pfet MFN that feeds the nbias diode are given in the targets (`[fixed]`) from the study "Start-up leg for the bias reference": the native nfet_03v3_nvt MSU at 0.5/0.8 um from pgate to ngate with its gate on kick, three pull-up pfets MPU1 to MPU3 at 0.42/20 um, MP1 and MP2 at 8 fingers of 4/2.5 um, MN1 at 8 and MN2 at 32 fingers of 3.795/2 um, and the pull-down MPD at 4 fingers of 3.795/2 um. The resistor is split. MR (0.6/10 um) has its gate on VDD, and MRC (3 fingers of 0.6/10 um) beside it has its gate on ncas, which the reference itself feeds through MFC. At tt, 27 C and 1.2 V the two carry 0.49 uA each, and at 1.08 V MRC carries 0.43 uA against MR's 0.40 uA, so only part of the resistance follows VDD. A resistor on ncas alone left the branch current 14 percent apart between 1.08 V and 1.2 V instead of 23 percent, but made it rise with temperature, so that Iq reached 70.1 uA at ff, 125 C and 1.2 V. The split keeps Iq between 61.0 uA (ff, -40 C) and 57.4 uA (ff, 125 C) at 1.2 V, and the branch current falls by 15 percent from 1.2 V to 1.08 V at tt. MRC's gate adds a loop of positive feedback through ncas. The operating point holds at all 18 points, and every power-up run of the plain schematic starts. The pbias diode is fed by MFP, a copy of the nbias diode MBN at L = 8 um. The ncas diode is fed by MFC, a pfet on pgate made of MP2's finger, because the kit's models are binned by finger width and a wider finger carries a different current density in weak inversion (one 7 um finger gave 1.49 uA where 1.75 uA was drawn).
 
 The node model leaves the reference out, and the reference current at each of the 18 points is scaled by the drain current of MP2 in the schematic's operating point against its value at tt, 27 C and 1.2 V, from 0.741 (ss, 125 C, 1.08 V) to 1.285 (ff, -40 C, 1.2 V). Every current of the amplifier is taken to follow that ratio.
 
