@@ -139,12 +139,24 @@ pub struct Pin {
     pub rect: Rect,
 }
 
+/// A text label on a routing layer without a pin shape, naming an inner net for probing.
+#[derive(Clone, Debug, PartialEq, Eq)]
+pub struct Probe {
+    pub net: String,
+    pub layer: Layer,
+    pub x: i64,
+    pub y: i64,
+}
+
 #[derive(Clone, Debug, Default, PartialEq, Eq)]
 pub struct Cell {
     pub name: String,
     pub shapes: Vec<(Layer, Rect)>,
+    /// Straight wires, written to GDS as paths along the long side of each rectangle
+    pub wires: Vec<(Layer, Rect)>,
     pub instances: Vec<Instance>,
     pub pins: Vec<Pin>,
+    pub probes: Vec<Probe>,
 }
 
 impl Cell {
@@ -158,6 +170,14 @@ impl Cell {
         self.shapes.push((layer, rect));
     }
 
+    /// Adds a straight wire; its narrow side must be an even number of grid steps.
+    pub fn wire(&mut self, layer: Layer, rect: Rect) {
+        assert!(rect.on_grid(), "{}: {layer:?} wire {rect:?} is off the grid", self.name);
+        assert!(rect.width() > 0 && rect.height() > 0, "{}: empty {layer:?} wire {rect:?}", self.name);
+        assert!(rect.width().min(rect.height()) % (2 * GRID) == 0, "{}: {layer:?} wire {rect:?} has an odd width", self.name);
+        self.wires.push((layer, rect));
+    }
+
     pub fn place(&mut self, instance: Instance) {
         assert!(instance.at.dx % GRID == 0 && instance.at.dy % GRID == 0);
         self.instances.push(instance);
@@ -168,6 +188,17 @@ impl Cell {
         assert!(layer.gds_pin().is_some(), "a pin must lie on a routing layer");
         assert!(rect.on_grid());
         self.pins.push(Pin { net: net.to_string(), layer, rect });
+    }
+
+    /// Adds a text label with no pin shape; the metal under it must be drawn as well.
+    pub fn probe(&mut self, net: &str, layer: Layer, x: i64, y: i64) {
+        assert!(layer.gds_label().is_some(), "a probe label must lie on a routing layer");
+        self.probes.push(Probe { net: net.to_string(), layer, x, y });
+    }
+
+    /// Every shape and wire of this cell alone.
+    pub fn drawn(&self) -> impl Iterator<Item = &(Layer, Rect)> {
+        self.shapes.iter().chain(self.wires.iter())
     }
 }
 
@@ -233,7 +264,7 @@ impl Library {
 
     fn flatten_into(&self, name: &str, at: &Transform, out: &mut Vec<(Layer, Rect)>) {
         let cell = &self.cells[name];
-        for (layer, rect) in &cell.shapes {
+        for (layer, rect) in cell.drawn() {
             out.push((*layer, at.apply(rect)));
         }
         for instance in &cell.instances {

@@ -113,8 +113,12 @@ pub fn move_to_origin(lib: &mut Library, top: &str) {
     let bbox = lib.bbox(top);
     let (dx, dy) = (-bbox.x0, -bbox.y0);
     let cell = lib.cells.get_mut(top).expect("top cell");
-    for (_, rect) in cell.shapes.iter_mut() {
+    for (_, rect) in cell.shapes.iter_mut().chain(cell.wires.iter_mut()) {
         *rect = Transform::shift(dx, dy).apply(rect);
+    }
+    for probe in cell.probes.iter_mut() {
+        probe.x += dx;
+        probe.y += dy;
     }
     for pin in cell.pins.iter_mut() {
         pin.rect = Transform::shift(dx, dy).apply(&pin.rect);

@@ -1,8 +1,8 @@
 // GDS writer
 
 use gds21::{
-    GdsArrayRef, GdsBoundary, GdsDateTimes, GdsElement, GdsLibrary, GdsPoint, GdsStrans, GdsStruct, GdsStructRef,
-    GdsTextElem, GdsUnits,
+    GdsArrayRef, GdsBoundary, GdsDateTimes, GdsElement, GdsLibrary, GdsPath, GdsPoint, GdsStrans, GdsStruct,
+    GdsStructRef, GdsTextElem, GdsUnits,
 };
 
 use crate::geometry::{Instance, Library, Rect};
@@ -16,6 +16,34 @@ fn boundary(layer: (i16, i16), r: &Rect) -> GdsElement {
         layer: layer.0,
         datatype: layer.1,
         xy: vec![point(r.x0, r.y0), point(r.x1, r.y0), point(r.x1, r.y1), point(r.x0, r.y1), point(r.x0, r.y0)],
+        ..Default::default()
+    })
+}
+
+/// A flush-ended path along the long side of a rectangle, which covers exactly the rectangle.
+fn path(layer: (i16, i16), r: &Rect) -> GdsElement {
+    let (cx, cy) = r.centre();
+    let (xy, width) = if r.width() >= r.height() {
+        (vec![point(r.x0, cy), point(r.x1, cy)], r.height())
+    } else {
+        (vec![point(cx, r.y0), point(cx, r.y1)], r.width())
+    };
+    GdsElement::GdsPath(GdsPath {
+        layer: layer.0,
+        datatype: layer.1,
+        xy,
+        width: Some(width as i32),
+        path_type: Some(0),
+        ..Default::default()
+    })
+}
+
+fn text(string: &str, layer: (i16, i16), x: i64, y: i64) -> GdsElement {
+    GdsElement::GdsTextElem(GdsTextElem {
+        string: string.to_string(),
+        layer: layer.0,
+        texttype: layer.1,
+        xy: point(x, y),
         ..Default::default()
     })
 }
@@ -66,20 +94,19 @@ pub fn library(lib: &Library, top: &str) -> GdsLibrary {
         for (layer, rect) in &cell.shapes {
             gds_struct.elems.push(boundary(layer.gds(), rect));
         }
+        for (layer, rect) in &cell.wires {
+            gds_struct.elems.push(path(layer.gds(), rect));
+        }
         for instance in &cell.instances {
             gds_struct.elems.push(reference(instance));
         }
         for pin in &cell.pins {
             gds_struct.elems.push(boundary(pin.layer.gds_pin().expect("routing layer"), &pin.rect));
-            let label = pin.layer.gds_label().expect("routing layer");
             let (cx, cy) = pin.rect.centre();
-            gds_struct.elems.push(GdsElement::GdsTextElem(GdsTextElem {
-                string: pin.net.clone(),
-                layer: label.0,
-                texttype: label.1,
-                xy: point(cx, cy),
-                ..Default::default()
-            }));
+            gds_struct.elems.push(text(&pin.net, pin.layer.gds_label().expect("routing layer"), cx, cy));
+        }
+        for probe in &cell.probes {
+            gds_struct.elems.push(text(&probe.net, probe.layer.gds_label().expect("routing layer"), probe.x, probe.y));
         }
         gds.structs.push(gds_struct);
     }
