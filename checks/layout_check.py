@@ -1,6 +1,7 @@
 # Layout check of built cells
 
 import argparse
+import decimal
 import re
 import sys
 import tomllib
@@ -35,6 +36,14 @@ LABELS = {
     "met2": (69, 5),
     "met3": (70, 5),
     "met4": (71, 5),
+}
+
+PIN_SHAPES = {
+    "li1": (67, 16),
+    "met1": (68, 16),
+    "met2": (69, 16),
+    "met3": (70, 16),
+    "met4": (71, 16),
 }
 
 # Each cut joins the two conductors around it
@@ -75,6 +84,7 @@ class Ring:
 class Expectation:
     rings: list
     rows: int
+    probes: list
 
 
 @dataclass
@@ -83,6 +93,7 @@ class Label:
     layer: str
     x: int
     y: int
+    pin: bool
     net: int | None
 
 
@@ -120,14 +131,17 @@ def load_expectations(path):
     return {name: parse_expectation(path, name, entry) for name, entry in cells.items()}
 
 
+EXPECTATION_KEYS = {"rings", "rows", "probes"}
+
+
 def parse_expectation(path, name, entry):
     heading = f"{path}: [cell.{name}]"
     if not isinstance(entry, dict):
         raise CannotCheck(f"{heading} is not a table")
     keys = set(entry)
-    if keys != {"rings", "rows"}:
-        missing = sorted({"rings", "rows"} - keys)
-        unknown = sorted(keys - {"rings", "rows"})
+    if keys != EXPECTATION_KEYS:
+        missing = sorted(EXPECTATION_KEYS - keys)
+        unknown = sorted(keys - EXPECTATION_KEYS)
         parts = [f"missing {', '.join(missing)}"] if missing else []
         parts += [f"unknown key {', '.join(unknown)}"] if unknown else []
         raise CannotCheck(f"{heading}: {' and '.join(parts)}")
@@ -148,7 +162,16 @@ def parse_expectation(path, name, entry):
         if not isinstance(ring["net"], str) or not ring["net"].strip():
             raise CannotCheck(f"{heading}: ring {index} has no net name")
         parsed.append(Ring(ring["tap"], ring["net"]))
-    return Expectation(parsed, rows)
+
+    probes = entry["probes"]
+    if not isinstance(probes, list):
+        raise CannotCheck(f"{heading}: probes must be a list of label texts, not {probes!r}")
+    for probe in probes:
+        if not isinstance(probe, str) or not probe.strip():
+            raise CannotCheck(f"{heading}: probes must be a list of label texts, not {probes!r}")
+        if probes.count(probe) > 1:
+            raise CannotCheck(f"{heading}: probes lists {probe} twice")
+    return Expectation(parsed, rows, probes)
 
 
 # Geometry
@@ -159,6 +182,10 @@ def microns(value, dbu):
 
 def where(box, dbu):
     return f"({microns(box.left, dbu)}, {microns(box.bottom, dbu)})-({microns(box.right, dbu)}, {microns(box.top, dbu)}) um"
+
+
+def at(label, dbu):
+    return f"({microns(label.x, dbu)}, {microns(label.y, dbu)}) um on {label.layer}"
 
 
 class Geometry:
@@ -178,6 +205,10 @@ class Geometry:
         self.top = self.layout.cell(cell)
         self.dbu = self.layout.dbu
 
+        # Refuse other database units, because LEF coordinates are compared in whole nanometres
+        if abs(self.dbu - 0.001) > 1e-12:
+            raise CannotCheck(f"GDS {path} has a database unit of {self.dbu} um, expected 0.001 um")
+
         self.layers = {name: self.region(*spec) for name, spec in DRAWN.items()}
         device_diff = self.layers["diff"] - self.layers["tap"]
         self.layers["rows"] = device_diff.merged()
@@ -196,11 +227,20 @@ class Geometry:
             index = self.layout.find_layer(*spec)
             if index is None:
                 continue
+            pins = self.pin_shapes(metal)
             for shape in self.top.shapes(index).each():
                 if shape.is_text():
                     point = shape.text.trans.disp
-                    found.append(Label(shape.text.string, metal, point.x, point.y, None))
+                    on_pin = any(polygon.inside(point) for polygon in pins)
+                    found.append(Label(shape.text.string, metal, point.x, point.y, on_pin, None))
         return found
+
+    def pin_shapes(self, metal):
+        # Read pin shapes from the top cell only, like the labels
+        index = self.layout.find_layer(*PIN_SHAPES[metal])
+        if index is None:
+            return []
+        return [shape.polygon for shape in self.top.shapes(index).each() if shape.polygon is not None]
 
     def place(self, box):
         return where(box, self.dbu)
@@ -495,15 +535,14 @@ class LefParser:
 
     def macro(self, name):
         inside = f"MACRO {name}"
-        pins = set()
+        pins = {}
         while True:
             token, line = self.take(inside)
             if token == "PIN":
                 pin, _ = self.take(f"a PIN statement of {inside}")
                 if pin in pins:
                     raise LefError(f"line {line}: PIN {pin} appears twice in {inside}")
-                self.pin(pin)
-                pins.add(pin)
+                pins[pin] = self.pin(pin)
             elif token == "OBS":
                 self.geometry(f"OBS of {inside}")
             elif token == "DENSITY":
@@ -520,15 +559,16 @@ class LefParser:
 
     def pin(self, name):
         inside = f"PIN {name}"
+        rects = []
         while True:
             token, line = self.take(inside)
             if token == "PORT":
-                self.geometry(f"a PORT of {inside}")
+                rects += self.geometry(f"a PORT of {inside}", port=True)
             elif token == "END":
                 word, line = self.take(inside)
                 if word != name:
                     raise LefError(f"line {line}: {inside} has no END {name} (found END {word})")
-                return
+                return rects
             elif token in PIN_STATEMENTS or token.startswith("ANTENNA"):
                 self.statement(token, line, inside)
             elif token in ("PIN", "MACRO", "OBS"):
@@ -536,30 +576,48 @@ class LefParser:
             else:
                 raise LefError(f"line {line}: stray token {token} in {inside}")
 
-    def geometry(self, inside, rects=True):
+    def geometry(self, inside, rects=True, port=False):
+        layer = None
+        found = []
         while True:
             token, line = self.take(inside)
             if token == "END":
-                return
+                return found
             if token not in GEOMETRY_STATEMENTS:
                 raise LefError(f"line {line}: stray token {token} in {inside}")
             words = self.statement(token, line, inside, SHAPE_WORDS)
             if token == "RECT" and rects:
-                check_rect(words, line)
-            elif token == "LAYER" and not words:
-                raise LefError(f"line {line}: LAYER without a name in {inside}")
+                rect = parse_rect(words, line, inside, port)
+                if port:
+                    if layer is None:
+                        raise LefError(f"line {line}: RECT before any LAYER in {inside}")
+                    found.append((layer, rect))
+            elif token == "LAYER":
+                if not words:
+                    raise LefError(f"line {line}: LAYER without a name in {inside}")
+                layer = words[0]
 
 
-def check_rect(words, line):
+def parse_rect(words, line, inside, port):
     if words[:1] == ["MASK"]:
         words = words[2:]
     if "ITERATE" in words:
-        return
+        # Refuse a repeated RECT in a port, because each port label is placed against single RECTs
+        if port:
+            raise LefError(f"line {line}: RECT ITERATE in {inside} is not supported")
+        return None
     if len(words) != 4 or not all(NUMBER.match(word) for word in words):
         raise LefError(f"line {line}: RECT needs four coordinates, found {' '.join(words) or 'none'}")
+    x0, y0, x1, y1 = (nanometres(word) for word in words)
+    return (min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1))
 
 
-def check_lef(path, cell, labels, report):
+def nanometres(word):
+    value = decimal.Decimal(word) * 1000
+    return int(value.to_integral_value(rounding=decimal.ROUND_HALF_EVEN))
+
+
+def check_lef(path, cell, labels, dbu, report):
     if not path.is_file():
         report.fail(f"LEF {path} not found")
         return
@@ -577,20 +635,54 @@ def check_lef(path, cell, labels, report):
         found = ", ".join(sorted(macros)) or "none"
         report.fail(f"LEF {path} has no MACRO {cell} (macros: {found})")
         return
-
     pins = macros[cell]
-    texts = {label.text for label in labels}
-    extra = sorted(pins - texts)
-    missing = sorted(texts - pins)
-    if extra or missing:
-        parts = []
-        if extra:
-            parts.append(f"extra in LEF: {', '.join(extra)}")
-        if missing:
-            parts.append(f"missing from LEF: {', '.join(missing)}")
-        report.fail(f"LEF pins do not match the GDS labels ({', and '.join(parts)})")
-    else:
-        report.ok(f"LEF pins match the GDS labels: {', '.join(sorted(pins)) or 'none'}")
+    on_pins = [label for label in labels if label.pin]
+
+    # Match the LEF pins with the pin labels by name
+    before = report.failures
+    texts = {label.text for label in on_pins}
+    for pin in sorted(set(pins) - texts):
+        report.fail(f"LEF pin {pin} has no pin label in the GDS")
+    for text in sorted(texts - set(pins)):
+        places = ", ".join(at(label, dbu) for label in on_pins if label.text == text)
+        report.fail(f"pin label {text} at {places} has no LEF pin")
+    if report.failures == before:
+        report.ok(f"LEF pins match the pin labels: {', '.join(sorted(pins)) or 'none'}")
+
+    # Place every pin label on a RECT of its own LEF pin and on drawn metal
+    before = report.failures
+    for label in on_pins:
+        rects = [rect for layer, rect in pins.get(label.text, []) if layer == label.layer]
+        inside = any(x0 <= label.x <= x1 and y0 <= label.y <= y1 for x0, y0, x1, y1 in rects)
+        if label.text in pins and not inside:
+            report.fail(f"pin label {label.text} at {at(label, dbu)} lies on no {label.layer} RECT of LEF pin {label.text}")
+        if label.net is None:
+            report.fail(f"pin label {label.text} at {at(label, dbu)} has no {label.layer} under it")
+    if report.failures == before:
+        report.ok(f"pin labels on their LEF pins and on metal: {plural(len(on_pins), 'label')}")
+
+
+def check_probes(labels, listed, dbu, report):
+    probes = [label for label in labels if not label.pin]
+
+    # Match the probe labels with the list
+    before = report.failures
+    texts = {label.text for label in probes}
+    for text in sorted(texts - set(listed)):
+        places = ", ".join(at(label, dbu) for label in probes if label.text == text)
+        report.fail(f"probe label {text} at {places} is not listed in probes")
+    for text in sorted(set(listed) - texts):
+        report.fail(f"listed probe {text} has no label without a pin shape")
+    if report.failures == before:
+        report.ok(f"probe labels as listed: {', '.join(sorted(texts)) or 'none'}")
+
+    # Place every probe label on drawn metal
+    before = report.failures
+    for label in probes:
+        if label.net is None:
+            report.fail(f"probe label {label.text} at {at(label, dbu)} has no {label.layer} under it")
+    if report.failures == before:
+        report.ok(f"probe labels on metal: {plural(len(probes), 'label')}")
 
 
 # Cell
@@ -601,7 +693,8 @@ def check_cell(db, cell, expectation, gds_dir, lef_dir):
     nets = Nets(geometry)
     check_rings(geometry, nets, expectation.rings, report)
     check_rows(geometry, nets, expectation.rows, report)
-    check_lef(lef_dir / f"{cell}.lef", cell, nets.labels, report)
+    check_probes(nets.labels, expectation.probes, geometry.dbu, report)
+    check_lef(lef_dir / f"{cell}.lef", cell, nets.labels, geometry.dbu, report)
     return report.failures
 
 

@@ -4,8 +4,9 @@ use std::path::{Path, PathBuf};
 use std::process::Command;
 
 use torab::build::all_cells;
+use gds21::{GdsElement, GdsLibrary};
 use torab::cells::Built;
-use torab::geometry::Rect;
+use torab::geometry::{Library, Pin, Rect};
 use torab::pdk::{Layer, GRID};
 use torab::sizing::Record;
 use torab::views::{gds, lef};
@@ -27,8 +28,12 @@ fn folder(test: &str) -> PathBuf {
 }
 
 fn write(dir: &Path, built: &Built) {
-    std::fs::write(dir.join(format!("{}.gds", built.top)), gds::to_bytes(&built.lib, &built.top)).unwrap();
-    std::fs::write(dir.join(format!("{}.lef", built.top)), lef::to_text(&built.lib, &built.top)).unwrap();
+    write_library(dir, &built.lib, &built.top);
+}
+
+fn write_library(dir: &Path, lib: &Library, top: &str) {
+    std::fs::write(dir.join(format!("{top}.gds")), gds::to_bytes(lib, top)).unwrap();
+    std::fs::write(dir.join(format!("{top}.lef")), lef::to_text(lib, top)).unwrap();
 }
 
 /// Runs the check on one cell in `dir`; returns the exit code and what it printed.
@@ -167,7 +172,7 @@ fn ring_on_another_net_than_expected_fails() {
     let built = cell("ptap_ring");
     write(&dir, &built);
     let expect = dir.join("layout.toml");
-    std::fs::write(&expect, "[cell.ptap_ring]\nrings = [ { tap = \"p\", net = \"D\" } ]\nrows = 1\n").unwrap();
+    std::fs::write(&expect, "[cell.ptap_ring]\nrings = [ { tap = \"p\", net = \"D\" } ]\nrows = 1\nprobes = []\n").unwrap();
     let (code, text) = check(&dir, "ptap_ring", &expect);
     let _ = std::fs::remove_dir_all(&dir);
     assert_eq!(code, 1);
@@ -215,7 +220,7 @@ fn lef_with_an_extra_pin_fails() {
         Some(lef.replacen("    PIN D", "    PIN X\n        DIRECTION INOUT ;\n    END X\n    PIN D", 1))
     });
     assert_eq!(code, 1);
-    assert!(text.contains("extra in LEF: X"), "{text}");
+    assert!(text.contains("FAIL LEF pin X has no pin label in the GDS"), "{text}");
 }
 
 #[test]
@@ -226,7 +231,7 @@ fn lef_with_a_missing_pin_fails() {
         Some(format!("{}{}", &lef[..start], &lef[end..]))
     });
     assert_eq!(code, 1);
-    assert!(text.contains("missing from LEF: G"), "{text}");
+    assert!(text.contains("FAIL pin label G at") && text.contains("has no LEF pin"), "{text}");
 }
 
 #[test]
@@ -262,4 +267,327 @@ fn unknown_cell_or_missing_expectations_fail() {
     let (code, _) = check(&dir, "ptap_ring", &dir.join("garbled.toml"));
     assert_eq!(code, 2);
     let _ = std::fs::remove_dir_all(&dir);
+}
+
+fn um(nm: i64) -> String {
+    format!("{}{}.{:03}", if nm < 0 { "-" } else { "" }, nm.abs() / 1000, nm.abs() % 1000)
+}
+
+fn inside(rect: &Rect, (x, y): (i64, i64)) -> bool {
+    rect.x0 <= x && x <= rect.x1 && rect.y0 <= y && y <= rect.y1
+}
+
+/// A copy of the expectation file in `dir` with the probes of one cell replaced.
+fn expect_probes(dir: &Path, name: &str, probes: &[&str]) -> PathBuf {
+    let text = std::fs::read_to_string(expectations()).unwrap();
+    let start = text.find(&format!("[cell.{name}]\n")).expect("the cell is listed");
+    let empty = "probes = []\n";
+    let at = text[start..].find(empty).expect("the cell lists no probes yet") + start;
+    let list: Vec<String> = probes.iter().map(|probe| format!("\"{probe}\"")).collect();
+    let path = dir.join("layout.toml");
+    std::fs::write(&path, format!("{}probes = [{}]\n{}", &text[..at], list.join(", "), &text[at + empty.len()..]))
+        .unwrap();
+    path
+}
+
+fn expect_cell(dir: &Path, name: &str, body: &str) -> PathBuf {
+    let path = dir.join("layout.toml");
+    std::fs::write(&path, format!("[cell.{name}]\n{body}")).unwrap();
+    path
+}
+
+fn run_with_probes(test: &str, built: &Built, probes: &[&str]) -> (i32, String) {
+    let dir = folder(test);
+    write(&dir, built);
+    let result = check(&dir, &built.top, &expect_probes(&dir, &built.top, probes));
+    let _ = std::fs::remove_dir_all(&dir);
+    result
+}
+
+fn pin_of(built: &Built, net: &str) -> Pin {
+    let pins: Vec<&Pin> = built.lib.cell(&built.top).pins.iter().filter(|pin| pin.net == net).collect();
+    assert_eq!(pins.len(), 1, "{net} must have exactly one pin");
+    pins[0].clone()
+}
+
+fn pin_rects(built: &Built, layer: Layer) -> Vec<Rect> {
+    built.lib.cell(&built.top).pins.iter().filter(|pin| pin.layer == layer).map(|pin| pin.rect).collect()
+}
+
+fn failures(text: &str) -> Vec<&str> {
+    text.lines().filter(|line| line.contains(": FAIL ")).collect()
+}
+
+/// Drawn metal beside a pin, clear of every pin shape: a point at its centre, a point on one
+/// of its edges and the point one grid step beyond that edge, where no metal is drawn.
+struct Bare {
+    layer: Layer,
+    centre: (i64, i64),
+    edge: (i64, i64),
+    beyond: (i64, i64),
+}
+
+fn bare_metal(built: &Built, net: &str) -> Bare {
+    let pin = pin_of(built, net);
+    let pins = pin_rects(built, pin.layer);
+    let metal: Vec<Rect> =
+        built.lib.flatten(&built.top).into_iter().filter(|(layer, _)| *layer == pin.layer).map(|(_, rect)| rect).collect();
+    let free = |point: (i64, i64)| !pins.iter().any(|rect| inside(rect, point));
+    let drawn = |point: (i64, i64)| metal.iter().any(|rect| inside(rect, point));
+
+    for rect in &metal {
+        let touches = rect.x0 <= pin.rect.x1 && pin.rect.x0 <= rect.x1 && rect.y0 <= pin.rect.y1 && pin.rect.y0 <= rect.y1;
+        let centre = ((rect.x0 + rect.x1) / 2 / GRID * GRID, (rect.y0 + rect.y1) / 2 / GRID * GRID);
+        if !touches || !free(centre) {
+            continue;
+        }
+        let (cx, cy) = centre;
+        let edges = [
+            ((rect.x0, cy), (rect.x0 - GRID, cy)),
+            ((rect.x1, cy), (rect.x1 + GRID, cy)),
+            ((cx, rect.y0), (cx, rect.y0 - GRID)),
+            ((cx, rect.y1), (cx, rect.y1 + GRID)),
+        ];
+        for (edge, beyond) in edges {
+            if free(edge) && free(beyond) && !drawn(beyond) {
+                return Bare { layer: pin.layer, centre, edge, beyond };
+            }
+        }
+    }
+    panic!("{}: no drawn metal beside pin {net} lies clear of every pin shape", built.top);
+}
+
+fn add_probe(built: &mut Built, net: &str, layer: Layer, (x, y): (i64, i64)) {
+    built.lib.cells.get_mut(&built.top).unwrap().probe(net, layer, x, y);
+}
+
+#[test]
+fn listed_probe_without_a_pin_shape_passes() {
+    let mut built = cell("ptap_ring");
+    let bare = bare_metal(&built, "D");
+    add_probe(&mut built, "rs", bare.layer, bare.centre);
+    let (code, text) = run_with_probes("probe_listed", &built, &["rs"]);
+    assert_eq!(code, 0, "{text}");
+    assert!(text.contains("probe labels as listed: rs"), "{text}");
+    assert!(text.contains("LEF pins match the pin labels: D, G, VSS"), "{text}");
+}
+
+#[test]
+fn unlisted_probe_fails() {
+    let mut built = cell("ptap_ring");
+    let bare = bare_metal(&built, "D");
+    add_probe(&mut built, "rs", bare.layer, bare.centre);
+    let (code, text) = run("probe_unlisted", &built);
+    assert_eq!(code, 1, "{text}");
+    let lines = failures(&text);
+    assert_eq!(lines.len(), 1, "{text}");
+    assert!(lines[0].contains("probe label rs at") && lines[0].contains("is not listed in probes"), "{text}");
+}
+
+#[test]
+fn listed_probe_that_is_absent_fails() {
+    let (code, text) = run_with_probes("probe_absent", &cell("ptap_ring"), &["rs"]);
+    assert_eq!(code, 1, "{text}");
+    let lines = failures(&text);
+    assert_eq!(lines.len(), 1, "{text}");
+    assert!(lines[0].contains("listed probe rs has no label without a pin shape"), "{text}");
+}
+
+#[test]
+fn probe_on_the_edge_of_its_metal_passes_and_one_grid_step_off_fails() {
+    let plain = cell("ptap_ring");
+    let bare = bare_metal(&plain, "D");
+
+    let mut edge = cell("ptap_ring");
+    add_probe(&mut edge, "rs", bare.layer, bare.edge);
+    let (code, text) = run_with_probes("probe_edge", &edge, &["rs"]);
+    assert_eq!(code, 0, "{text}");
+
+    let mut off = cell("ptap_ring");
+    add_probe(&mut off, "rs", bare.layer, bare.beyond);
+    let (code, text) = run_with_probes("probe_off", &off, &["rs"]);
+    assert_eq!(code, 1, "{text}");
+    let metal = bare.layer.lef_name().unwrap();
+    let lines = failures(&text);
+    assert_eq!(lines.len(), 1, "{text}");
+    assert!(lines[0].contains("probe label rs at") && lines[0].contains(&format!("has no {metal} under it")), "{text}");
+}
+
+/// The GDS of a built cell with the elements of its top cell edited.
+fn gds_with(built: &Built, edit: impl FnOnce(&mut Vec<GdsElement>)) -> Vec<u8> {
+    let mut library: GdsLibrary = gds::library(&built.lib, &built.top);
+    let top = library.structs.iter_mut().find(|s| s.name == built.top).expect("the top cell");
+    edit(&mut top.elems);
+    let mut bytes = Vec::new();
+    library.write(&mut bytes).expect("GDS to memory");
+    bytes
+}
+
+/// Moves the one label of a text in the top cell to a new point.
+fn move_label(built: &Built, text: &str, (x, y): (i64, i64)) -> Vec<u8> {
+    gds_with(built, |elems| {
+        let mut moved = 0;
+        for elem in elems.iter_mut() {
+            if let GdsElement::GdsTextElem(label) = elem {
+                if label.string == text {
+                    label.xy.x = x as i32;
+                    label.xy.y = y as i32;
+                    moved += 1;
+                }
+            }
+        }
+        assert_eq!(moved, 1, "{text} must have exactly one label");
+    })
+}
+
+fn run_gds(test: &str, built: &Built, bytes: Vec<u8>) -> (i32, String) {
+    let dir = folder(test);
+    write(&dir, built);
+    std::fs::write(dir.join(format!("{}.gds", built.top)), bytes).unwrap();
+    let result = check(&dir, &built.top, &expectations());
+    let _ = std::fs::remove_dir_all(&dir);
+    result
+}
+
+#[test]
+fn port_label_moved_five_microns_off_its_pin_fails() {
+    let built = cell("ptap_ring");
+    let pin = pin_of(&built, "D");
+    let (cx, cy) = pin.rect.centre();
+    for (dx, dy) in [(5000, 0), (-5000, 0), (0, 5000), (0, -5000)] {
+        let point = (cx + dx, cy + dy);
+        let (code, text) = run_gds(&format!("moved_{dx}_{dy}"), &built, move_label(&built, "D", point));
+        assert_eq!(code, 1, "{text}");
+
+        // A label moved onto the pin shape of another net is still a pin label
+        if pin_rects(&built, pin.layer).iter().any(|rect| inside(rect, point)) {
+            assert!(text.contains("FAIL pin label D at") && text.contains("lies on no met2 RECT of LEF pin D"), "{text}");
+        } else {
+            assert!(text.contains("FAIL LEF pin D has no pin label in the GDS"), "{text}");
+            assert!(text.contains("FAIL probe label D at") && text.contains("is not listed in probes"), "{text}");
+        }
+    }
+}
+
+#[test]
+fn pin_label_on_the_edge_of_its_pin_passes_and_one_grid_step_beyond_fails() {
+    let built = cell("ptap_ring");
+    let pin = pin_of(&built, "D");
+    let (_, cy) = pin.rect.centre();
+
+    let (code, text) = run_gds("pin_edge", &built, move_label(&built, "D", (pin.rect.x0, cy)));
+    assert_eq!(code, 0, "{text}");
+
+    let beyond = (pin.rect.x0 - GRID, cy);
+    assert!(pin_rects(&built, pin.layer).iter().all(|rect| !inside(rect, beyond)));
+    let (code, text) = run_gds("pin_beyond", &built, move_label(&built, "D", beyond));
+    assert_eq!(code, 1, "{text}");
+    assert!(text.contains("FAIL LEF pin D has no pin label in the GDS"), "{text}");
+}
+
+#[test]
+fn pin_without_its_label_fails() {
+    let built = cell("ptap_ring");
+    let bytes = gds_with(&built, |elems| {
+        let before = elems.len();
+        elems.retain(|elem| !matches!(elem, GdsElement::GdsTextElem(label) if label.string == "D"));
+        assert_eq!(elems.len(), before - 1);
+    });
+    let (code, text) = run_gds("label_removed", &built, bytes);
+    assert_eq!(code, 1, "{text}");
+    let lines = failures(&text);
+    assert_eq!(lines.len(), 1, "{text}");
+    assert!(lines[0].contains("LEF pin D has no pin label in the GDS"), "{text}");
+}
+
+fn lef_rect(rect: &Rect) -> String {
+    format!("RECT {} {} {} {} ;", um(rect.x0), um(rect.y0), um(rect.x1), um(rect.y1))
+}
+
+/// Edits the PIN block of one net in a LEF text.
+fn edit_pin(lef: &str, net: &str, edit: impl Fn(&str) -> String) -> String {
+    let start = lef.find(&format!("    PIN {net} ")).expect("the PIN block");
+    let end = start + lef[start..].find(&format!("    END {net} ")).expect("the end of the PIN block");
+    let block = edit(&lef[start..end]);
+    assert_ne!(block, lef[start..end], "the edit must change the PIN block");
+    format!("{}{}{}", &lef[..start], block, &lef[end..])
+}
+
+#[test]
+fn pin_label_on_the_edge_of_its_lef_rect_passes_and_one_grid_step_beyond_fails() {
+    let pin = pin_of(&cell("ptap_ring"), "D");
+    let (cx, _) = pin.rect.centre();
+    let shrunk = |x0: i64| {
+        let old = lef_rect(&pin.rect);
+        let new = lef_rect(&Rect::new(x0, pin.rect.y0, pin.rect.x1, pin.rect.y1));
+        move |lef: String| Some(edit_pin(&lef, "D", |block| block.replace(&old, &new)))
+    };
+
+    let (code, text) = lef_case("lef_rect_edge", shrunk(cx));
+    assert_eq!(code, 0, "{text}");
+
+    let (code, text) = lef_case("lef_rect_beyond", shrunk(cx + GRID));
+    assert_eq!(code, 1, "{text}");
+    let lines = failures(&text);
+    assert_eq!(lines.len(), 1, "{text}");
+    assert!(lines[0].contains("pin label D at") && lines[0].contains("lies on no met2 RECT of LEF pin D"), "{text}");
+
+    let (code, text) = lef_case("lef_rect_layer", |lef| {
+        Some(edit_pin(&lef, "D", |block| block.replace("LAYER met2 ;", "LAYER met1 ;")))
+    });
+    assert_eq!(code, 1, "{text}");
+    assert!(text.contains("lies on no met2 RECT of LEF pin D"), "{text}");
+}
+
+#[test]
+fn garbled_lef_port_fails() {
+    let pin = pin_of(&cell("ptap_ring"), "D");
+    let rect = lef_rect(&pin.rect);
+    let three = format!("RECT {} {} {} ;", um(pin.rect.x0), um(pin.rect.y0), um(pin.rect.x1));
+    let iterate = format!(
+        "RECT ITERATE {} {} {} {} DO 2 BY 1 STEP 1.000 0 ;",
+        um(pin.rect.x0),
+        um(pin.rect.y0),
+        um(pin.rect.x1),
+        um(pin.rect.y1)
+    );
+    let cases = [
+        ("lef_three", rect.clone(), three, "RECT needs four coordinates"),
+        ("lef_no_layer", "LAYER met2 ;".to_string(), String::new(), "RECT before any LAYER"),
+        ("lef_iterate", rect.clone(), iterate, "RECT ITERATE in a PORT of PIN D is not supported"),
+    ];
+    for (test, old, new, words) in cases {
+        let (code, text) = lef_case(test, |lef| Some(edit_pin(&lef, "D", |block| block.replace(&old, &new))));
+        assert_eq!(code, 1, "{test}: {text}");
+        assert!(text.contains("does not parse") && text.contains(words), "{test}: {text}");
+    }
+}
+
+#[test]
+fn missing_or_wrong_probes_key_stops_the_run() {
+    let dir = folder("probes_key");
+    write(&dir, &cell("ptap_ring"));
+    let ring = "rings = [ { tap = \"p\", net = \"VSS\" } ]\nrows = 1\n";
+    for probes in ["", "probes = \"rs\"\n", "probes = [3]\n", "probes = [\"\"]\n", "probes = [\"rs\", \"rs\"]\n"] {
+        let expect = expect_cell(&dir, "ptap_ring", &format!("{ring}{probes}"));
+        let (code, text) = check(&dir, "ptap_ring", &expect);
+        assert_eq!(code, 2, "{probes:?}: {text}");
+        assert!(text.contains("layout check: cannot run") && text.contains("probes"), "{probes:?}: {text}");
+    }
+    let expect = expect_cell(&dir, "ptap_ring", &format!("{ring}probes = []\n"));
+    let (code, text) = check(&dir, "ptap_ring", &expect);
+    let _ = std::fs::remove_dir_all(&dir);
+    assert_eq!(code, 0, "{text}");
+}
+
+#[test]
+fn gds_in_other_units_cannot_be_checked() {
+    let built = cell("ptap_ring");
+    let mut library = gds::library(&built.lib, &built.top);
+    library.units = gds21::GdsUnits::new(1e-2, 1e-8);
+    let mut bytes = Vec::new();
+    library.write(&mut bytes).unwrap();
+    let (code, text) = run_gds("units", &built, bytes);
+    assert_eq!(code, 2, "{text}");
+    assert!(text.contains("cannot check") && text.contains("database unit"), "{text}");
 }

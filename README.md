@@ -40,7 +40,7 @@ and run the tests, the layout check and the sign-off:
 
     make check
 
-`make check-layout` runs the project's own layout check alone (note "Layout check" in `checks/`): every guard ring is one closed ring on its net around its devices, every device row ends in a dummy at both sides, and the LEF pins of every cell are its GDS labels. It fails when a cell fails or when it can't run.
+`make check-layout` runs the project's own layout check alone (note "Layout check" in `checks/`): every guard ring is one closed ring on its net around its devices, every device row ends in a dummy at both sides, the LEF pins of every cell are its pin labels, each on its LEF pin, and every other label is a probe label listed for the cell and lying on metal. It fails when a cell fails or when it can't run.
 
 `make check-junctions` compares the drain and source junctions of every primitive with transistors (ptap_ring, nwell_ring, pair, sinks and load) with the layout. Every generated transistor line carries ad, as, pd and ps in um2 and um, computed from the diffusion strips that the layout draws, an inner strip shared by two fingers counted half to each. The target extracts each cell with `signoff extract` and runs `torab junctions` on the fresh schematic and the extracted netlist, which prints the summed area and perimeter of every net on both sides. Magic may swap the drain and source of a finger, so only the sums on each net are compared. It fails when a net differs by more than 5 percent, when a net has junctions on one side only, or when a netlist is missing or holds a line that it can't read.
 

@@ -1,6 +1,6 @@
 # Layout check
 
-The layout check reads the built GDS of a cell together with its LEF abstract and a short hand-written expectation, and checks what the rule decks do not see: that every guard ring is closed, encloses the devices and sits on its own net, that every device row ends in a dummy at both sides, and that the LEF pins are the pins labelled in the GDS. It is written in Python with KLayout's `klayout.db` module and needs neither the PDK nor the sign-off tools.
+The layout check reads the built GDS of a cell together with its LEF abstract and a short hand-written expectation, and checks what the rule decks do not see: that every guard ring is closed, encloses the devices and sits on its own net, that every device row ends in a dummy at both sides, that the LEF pins are the pins labelled in the GDS and that every label sits on its metal and, for a port, on its LEF pin. It is written in Python with KLayout's `klayout.db` module and needs neither the PDK nor the sign-off tools.
 
 ## Running the check
 
@@ -23,22 +23,24 @@ You can also run the script on its own, for example on a copy of the views:
 
 ## Expectation file
 
-Each cell has a table with exactly two keys:
+Each cell has a table with exactly three keys:
 
     [cell.pair]
     rings = [ { tap = "n", net = "TAIL" }, { tap = "p", net = "VSS" } ]
     rows = 2
+    probes = []
 
 | key | meaning |
 |---|---|
 | `rings` | one entry per guard ring, with `tap` set to `"p"` (tap under psdm) or `"n"` (tap under nsdm) and `net` set to the net the ring must carry |
 | `rows` | the number of device rows, a whole number |
+| `probes` | the texts of the probe labels of the cell, each listed once, such as `["rs"]` |
 
-Rings of the same tap kind are matched to the drawn rings from the innermost out, so list them in that order. A cell without rings or rows, such as a MIM capacitor, has `rings = []` and `rows = 0`. A missing key, an unknown key or a value of the wrong type stops the run.
+Rings of the same tap kind are matched to the drawn rings from the innermost out, so list them in that order. A cell without rings or rows, such as a MIM capacitor, has `rings = []` and `rows = 0`, and a cell without probe labels has `probes = []`. A missing key, an unknown key or a value of the wrong type stops the run.
 
 ## What is checked
 
-Shapes are collected through the whole hierarchy of the top cell. Text labels are read only from the top cell, on datatype 5 of li1 and met1 to met4, and each label names the net of the metal under it.
+Shapes are collected through the whole hierarchy of the top cell. Text labels are read only from the top cell, on datatype 5 of li1 and met1 to met4, and each label names the net of the metal under it. A label whose point lies inside a pin shape of the top cell on the same metal (datatype 16, edges included) is a pin label, and every other label is a probe label. A probe label names an inner net for benches that run on the extracted netlist, and it must not become a LEF pin.
 
 Nets are extracted with this connectivity: licon joins li1 to tap, to poly and to the source and drain pieces, mcon joins li1 to met1, and via1 to via3 join met1 up to met4 (via3 also reaches capm). Diffusion that is not tap is split by poly into source and drain pieces, so a gate is never on the net of the diffusion around it. A gate is poly over such diffusion.
 
@@ -49,9 +51,12 @@ Nets are extracted with this connectivity: licon joins li1 to tap, to poly and t
 | ring net | the ring is on a net that carries the expected label and no other, and every label with that name is on the same net |
 | row count | the merged diffusion (not tap) splits into as many rows as the expectation gives |
 | dummies | in every row the leftmost and the rightmost gate are on the same net as the source or drain piece on their outer side |
-| LEF pins | the LEF parses and its `MACRO NAME` holds exactly one PIN for every label text of the GDS top cell |
+| probe labels | every probe label text is listed in `probes`, and every listed text is found on at least one probe label |
+| probe metal | every probe label has drawn metal of its own layer under its point |
+| LEF pins | the LEF parses and its `MACRO NAME` holds exactly one PIN for every pin-label text of the GDS top cell, and no other PIN |
+| pin places | every pin label lies inside a RECT of its own LEF pin on its own layer, edges included, and has drawn metal of that layer under its point |
 
-The LEF is parsed strictly. Keywords must be upper case, every PIN, PORT, OBS and MACRO must be closed by its own END, every statement must end in `;`, a RECT must have four coordinates and the file must end with `END LIBRARY`. Anything the parser does not know, such as a layer or via definition, is reported as a stray token.
+The LEF is parsed strictly. Keywords must be upper case, every PIN, PORT, OBS and MACRO must be closed by its own END, every statement must end in `;`, a RECT must have four coordinates and the file must end with `END LIBRARY`. In a PORT every RECT must follow a LAYER, and RECT ITERATE is refused. Anything the parser does not know, such as a layer or via definition, is reported as a stray token. LEF coordinates are rounded to whole nanometres and compared exactly with the label points, so the GDS must have a database unit of 1 nm.
 
 ## Output
 
@@ -61,7 +66,7 @@ The check prints one line per check of each cell as it runs, and a last line tha
     pair: FAIL row 2 at (6.205, 18.305)-(39.705, 28.305) um has no dummy at the right end: ...
     layout check: 2 cells passed, 1 failed
 
-A line with `FAIL` after the cell name is a failed check. Every failing ring and row end is reported, not only the first. Coordinates are in um, in the frame of the top cell, and a bounding box is given as (left, bottom)-(right, top).
+A line with `FAIL` after the cell name is a failed check. Every failing ring, row end and label is reported, not only the first. Coordinates are in um, in the frame of the top cell, and a bounding box is given as (left, bottom)-(right, top).
 
 | message | meaning |
 |---|---|
@@ -82,8 +87,14 @@ A line with `FAIL` after the cell name is a failed check. Every failing ring and
 | `row ... has no dummy at the right end: the gate at x = X um has no diffusion beyond it` | the row ends in a gate instead of a strip |
 | `LEF ... not found`, `cannot be read`, `does not parse: ...` | the LEF is missing or broken, and the line of the first error is given |
 | `LEF ... has no MACRO NAME` | the LEF describes other cells |
-| `LEF pins do not match the GDS labels (extra in LEF: ..., missing from LEF: ...)` | the abstract and the layout disagree on the pins |
-| `NAME: cannot check, ...` | the GDS is missing, unreadable or has no top cell named NAME, or the check stopped on an internal error |
+| `LEF pin NAME has no pin label in the GDS` | the LEF has a pin whose label is missing, moved off its pin shape or placed on another metal |
+| `pin label NAME at POINT has no LEF pin` | a label on a pin shape names a net that the LEF lacks |
+| `pin label NAME at POINT lies on no met2 RECT of LEF pin NAME` | the label and its pin shape are not where the LEF puts that pin, or the LEF gives the pin on another layer |
+| `pin label NAME at POINT has no met2 under it` | the pin shape has no drawn metal under the label |
+| `probe label NAME at POINT is not listed in probes` | a label outside every pin shape is not in the expectation, for example a port label moved off its pin |
+| `listed probe NAME has no label without a pin shape` | a listed probe label is missing, or it sits on a pin shape |
+| `probe label NAME at POINT has no met2 under it` | a probe label floats |
+| `NAME: cannot check, ...` | the GDS is missing, unreadable, not in 1 nm database units or has no top cell named NAME, or the check stopped on an internal error |
 | `layout check: cannot run, ...` | the expectation file is missing or garbled, a cell name is unknown, or `klayout` cannot be imported |
 
 ## Exit codes
@@ -96,4 +107,4 @@ A line with `FAIL` after the cell name is a failed check. Every failing ring and
 
 ## Limits
 
-The check compares nets, not shapes, so it does not care which layer ties a dummy gate to its strip. It will therefore accept an end gate whose own function ties it to the outer strip, for example a diode-connected device. It will also accept a dummy whose gate and outer strip are tied together but float as a pair. Ring width, spacing and enclosure rules are left to DRC, and each listed ring is expected to surround every gate of the cell, so cells with side-by-side rings cannot be described yet. Any extra tap piece, such as a body strip inside a row, is counted as a ring of its kind.
+The check compares nets, not shapes, so it does not care which layer ties a dummy gate to its strip. It will therefore accept an end gate whose own function ties it to the outer strip, for example a diode-connected device. It will also accept a dummy whose gate and outer strip are tied together but float as a pair. Ring width, spacing and enclosure rules are left to DRC, and each listed ring is expected to surround every gate of the cell, so cells with side-by-side rings cannot be described yet. Any extra tap piece, such as a body strip inside a row, is counted as a ring of its kind. A probe label counts as a name of the net under it, so a probe on the net of a ring makes that ring fail as shorted. Only the RECTs of a LEF pin are read, so a port label on a POLYGON of its pin fails. A pin shape without a label is not reported.
