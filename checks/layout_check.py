@@ -311,9 +311,9 @@ def classify_taps(geometry, report):
             continue
         found[kinds[0]].append(polygon)
 
-    # Sort each kind from the innermost ring out
+    # Sort each kind from the smallest bounding box up, ties from the bottom left
     for kind in found:
-        found[kind].sort(key=lambda polygon: polygon.bbox().area())
+        found[kind].sort(key=lambda polygon: (polygon.bbox().area(), polygon.bbox().bottom, polygon.bbox().left))
     return found
 
 
@@ -332,13 +332,26 @@ def check_rings(geometry, nets, expected, report):
         report.ok(f"rings: {' and '.join(counts)} as expected")
 
     taken = {kind: 0 for kind in TAP_IMPLANT}
+    holes = geometry.db.Region()
     for ring in expected:
         index = taken[ring.tap]
         taken[ring.tap] += 1
         if index >= len(found[ring.tap]):
             report.fail(f"ring {ring.tap} {ring.net} not found")
             continue
-        check_ring(geometry, nets, ring, found[ring.tap][index], report)
+        hole = check_ring(geometry, nets, ring, found[ring.tap][index], report)
+        if hole is not None:
+            holes += hole
+
+    # Check that no gate is left outside every ring
+    gates = geometry.layers["gates"]
+    if gates.is_empty():
+        return
+    outside = gates.not_inside(holes.merged())
+    for gate in sorted(outside.each(), key=lambda polygon: (polygon.bbox().bottom, polygon.bbox().left)):
+        report.fail(f"gate at {geometry.place(gate.bbox())} lies in the hole of no listed ring")
+    if outside.is_empty():
+        report.ok(f"gates: all {gates.count()} inside a listed ring")
 
 
 def check_ring(geometry, nets, ring, polygon, report):
@@ -346,6 +359,7 @@ def check_ring(geometry, nets, ring, polygon, report):
     name = f"ring {ring.tap} {ring.net} at {geometry.place(polygon.bbox())}"
     before = report.failures
     gates = geometry.layers["gates"]
+    hole = None
     held = 0
 
     # Check the shape and the gates in its hole
@@ -357,12 +371,8 @@ def check_ring(geometry, nets, ring, polygon, report):
     else:
         hole = db.Region(db.Polygon(list(polygon.each_point_hole(0))))
         held = gates.inside(hole).count()
-        outside = gates.not_inside(hole)
         if held == 0:
             report.fail(f"{name} holds no gate in its hole")
-        if not outside.is_empty():
-            first = geometry.place(outside.bbox())
-            report.fail(f"{name}: {outside.count()} gates lie outside its hole, within {first}")
 
     # Check the n-well under an n-tap ring
     if ring.tap == "n":
@@ -391,6 +401,7 @@ def check_ring(geometry, nets, ring, polygon, report):
     if report.failures == before:
         well = ", inside nwell" if ring.tap == "n" else ""
         report.ok(f"ring {ring.tap} {ring.net} closed around {held} gates{well}, on {ring.net}")
+    return hole
 
 
 # Dummies

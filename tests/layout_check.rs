@@ -6,7 +6,7 @@ use std::process::Command;
 use torab::build::all_cells;
 use gds21::{GdsElement, GdsLibrary};
 use torab::cells::Built;
-use torab::geometry::{Library, Pin, Rect};
+use torab::geometry::{Cell, Instance, Library, Pin, Rect, Transform};
 use torab::pdk::{Layer, GRID};
 use torab::sizing::Record;
 use torab::views::{gds, lef};
@@ -271,6 +271,10 @@ fn unknown_cell_or_missing_expectations_fail() {
 
 fn um(nm: i64) -> String {
     format!("{}{}.{:03}", if nm < 0 { "-" } else { "" }, nm.abs() / 1000, nm.abs() % 1000)
+}
+
+fn place(rect: &Rect) -> String {
+    format!("({}, {})-({}, {}) um", um(rect.x0), um(rect.y0), um(rect.x1), um(rect.y1))
 }
 
 fn inside(rect: &Rect, (x, y): (i64, i64)) -> bool {
@@ -590,4 +594,116 @@ fn gds_in_other_units_cannot_be_checked() {
     let (code, text) = run_gds("units", &built, bytes);
     assert_eq!(code, 2, "{text}");
     assert!(text.contains("cannot check") && text.contains("database unit"), "{text}");
+}
+
+// Rings side by side
+
+/// Two built cells side by side in a new top cell, each pin copied to the top with its net
+/// prefixed by L or R.
+fn side_by_side(name: &str, left: &Built, right: &Built) -> Library {
+    let mut lib = Library::new();
+    lib.merge(left.lib.clone());
+    lib.merge(right.lib.clone());
+    let left_box = left.lib.bbox(&left.top);
+    let right_box = right.lib.bbox(&right.top);
+    assert!(left_box.x0 == 0 && left_box.y0 == 0 && right_box.x0 == 0 && right_box.y0 == 0);
+
+    let mut top = Cell::new(name);
+    let offset = (left_box.x1 + 2000) / GRID * GRID;
+    for (built, at, prefix) in [(left, Transform::shift(0, 0), "L"), (right, Transform::shift(offset, 0), "R")] {
+        top.place(Instance::single(&built.top, at));
+        for pin in &built.lib.cell(&built.top).pins {
+            top.pin(&format!("{prefix}{}", pin.net), pin.layer, at.apply(&pin.rect));
+        }
+    }
+    lib.add(top);
+    lib
+}
+
+/// The outer box of the tap of a built cell, which holds a single ring.
+fn tap_box(built: &Built) -> Rect {
+    let taps: Vec<Rect> =
+        built.lib.flatten(&built.top).into_iter().filter(|(layer, _)| *layer == Layer::Tap).map(|(_, rect)| rect).collect();
+    taps.iter().fold(taps[0], |all, rect| all.union(rect))
+}
+
+/// Draws a device whose gate, source and drain are tied together on li1, and returns its gate.
+fn hand_gate(cell: &mut Cell, x: i64, y: i64) -> Rect {
+    cell.add(Layer::Diff, Rect::new(x, y, x + 1200, y + 500));
+    cell.add(Layer::Poly, Rect::new(x + 425, y, x + 775, y + 900));
+    for licon in [
+        Rect::new(x + 100, y + 165, x + 270, y + 335),
+        Rect::new(x + 930, y + 165, x + 1100, y + 335),
+        Rect::new(x + 515, y + 650, x + 685, y + 820),
+    ] {
+        cell.add(Layer::Licon, licon);
+    }
+    cell.add(Layer::Li, Rect::new(x, y, x + 1200, y + 900));
+    Rect::new(x + 425, y, x + 775, y + 500)
+}
+
+fn run_library(test: &str, lib: &Library, top: &str, body: &str) -> (i32, String) {
+    let dir = folder(test);
+    write_library(&dir, lib, top);
+    let result = check(&dir, top, &expect_cell(&dir, top, body));
+    let _ = std::fs::remove_dir_all(&dir);
+    result
+}
+
+const BESIDE: &str = "rings = [ { tap = \"p\", net = \"LVSS\" }, { tap = \"n\", net = \"RVDD\" } ]\nprobes = []\n";
+
+#[test]
+fn rings_side_by_side_pass() {
+    let lib = side_by_side("beside", &cell("ptap_ring"), &cell("nwell_ring"));
+    let (code, text) = run_library("beside", &lib, "beside", &format!("{BESIDE}rows = 2\n"));
+    assert_eq!(code, 0, "{text}");
+    assert!(text.contains("ring p LVSS closed around 4 gates"), "{text}");
+    assert!(text.contains("ring n RVDD closed around 4 gates"), "{text}");
+    assert!(text.contains("gates: all 8 inside a listed ring"), "{text}");
+}
+
+#[test]
+fn gate_outside_both_side_by_side_rings_fails() {
+    let ptap = cell("ptap_ring");
+    let ring = tap_box(&ptap);
+    for (test, gap) in [("outside_far", 2000), ("outside_near", GRID)] {
+        let mut lib = side_by_side("beside", &ptap, &cell("nwell_ring"));
+        let gate = hand_gate(lib.cells.get_mut("beside").unwrap(), ring.x0 + 1000, ring.y1 + gap);
+        let (code, text) = run_library(test, &lib, "beside", &format!("{BESIDE}rows = 3\n"));
+        assert_eq!(code, 1, "{test}: {text}");
+        let lines = failures(&text);
+        assert_eq!(lines.len(), 1, "{test}: {text}");
+        assert!(lines[0].contains(&format!("gate at {} lies in the hole of no listed ring", place(&gate))), "{test}: {text}");
+    }
+}
+
+#[test]
+fn rings_of_one_kind_match_from_the_smallest_up() {
+    let (small, big) = (cell("ptap_ring"), cell("sinks"));
+    assert!(tap_box(&small).area() < tap_box(&big).area());
+    let ring = |first: &str, second: &str| {
+        format!("rings = [ {{ tap = \"p\", net = \"{first}\" }}, {{ tap = \"p\", net = \"{second}\" }} ]\nrows = 2\nprobes = []\n")
+    };
+
+    // Place the small ring on either side
+    for (test, left, right, small_net, big_net) in
+        [("small_left", &small, &big, "LVSS", "RVSS"), ("small_right", &big, &small, "RVSS", "LVSS")]
+    {
+        let lib = side_by_side("two_rings", left, right);
+        let (code, text) = run_library(test, &lib, "two_rings", &ring(small_net, big_net));
+        assert_eq!(code, 0, "{test}: {text}");
+
+        let (code, text) = run_library(&format!("{test}_swapped"), &lib, "two_rings", &ring(big_net, small_net));
+        assert_eq!(code, 1, "{test}: {text}");
+        assert!(text.contains(&format!("FAIL ring p {big_net} at")) && text.contains("wrong net"), "{test}: {text}");
+    }
+}
+
+#[test]
+fn nested_rings_of_the_pair_pass() {
+    let (code, text) = run("nested", &cell("pair"));
+    assert_eq!(code, 0, "{text}");
+    assert!(text.contains("ring n TAIL closed around 44 gates"), "{text}");
+    assert!(text.contains("ring p VSS closed around 44 gates"), "{text}");
+    assert!(text.contains("gates: all 44 inside a listed ring"), "{text}");
 }

@@ -1,6 +1,6 @@
 # Layout check
 
-The layout check reads the built GDS of a cell together with its LEF abstract and a short hand-written expectation, and checks what the rule decks do not see: that every guard ring is closed, encloses the devices and sits on its own net, that every device row ends in a dummy at both sides, that the LEF pins are the pins labelled in the GDS and that every label sits on its metal and, for a port, on its LEF pin. It is written in Python with KLayout's `klayout.db` module and needs neither the PDK nor the sign-off tools.
+The layout check reads the built GDS of a cell together with its LEF abstract and a short hand-written expectation, and checks what the rule decks do not see: that every guard ring is closed, holds devices and sits on its own net, that every device lies in a ring, that every device row ends in a dummy at both sides, that the LEF pins are the pins labelled in the GDS and that every label sits on its metal and, for a port, on its LEF pin. It is written in Python with KLayout's `klayout.db` module and needs neither the PDK nor the sign-off tools.
 
 ## Running the check
 
@@ -36,7 +36,7 @@ Each cell has a table with exactly three keys:
 | `rows` | the number of device rows, a whole number |
 | `probes` | the texts of the probe labels of the cell, each listed once, such as `["rs"]` |
 
-Rings of the same tap kind are matched to the drawn rings from the innermost out, so list them in that order. A cell without rings or rows, such as a MIM capacitor, has `rings = []` and `rows = 0`, and a cell without probe labels has `probes = []`. A missing key, an unknown key or a value of the wrong type stops the run.
+Rings of the same tap kind are matched to the drawn rings from the smallest bounding box up, so list them in that order. Two rings with bounding boxes of equal area are taken from the lower one first, and from the left one when they are level. A nested ring always has the smaller bounding box, so the inner ring of a nested pair comes first. A cell without rings or rows, such as a MIM capacitor, has `rings = []` and `rows = 0`, and a cell without probe labels has `probes = []`. A missing key, an unknown key or a value of the wrong type stops the run.
 
 ## What is checked
 
@@ -47,7 +47,8 @@ Nets are extracted with this connectivity: licon joins li1 to tap, to poly and t
 | check | passes when |
 |---|---|
 | ring count | the merged tap splits into as many p-tap and n-tap pieces as the expectation lists. Every piece must lie wholly under psdm or wholly under nsdm. |
-| ring shape | each ring is one polygon with exactly one hole, every gate of the cell lies inside that hole and the hole holds at least one gate. An n-tap ring must also lie inside nwell. |
+| ring shape | each ring is one polygon with exactly one hole, and the hole holds at least one gate. An n-tap ring must also lie inside nwell. |
+| gates in rings | every gate of the cell lies in the hole of at least one listed ring, so rings may sit side by side or nested |
 | ring net | the ring is on a net that carries the expected label and no other, and every label with that name is on the same net |
 | row count | the merged diffusion (not tap) splits into as many rows as the expectation gives |
 | dummies | in every row the leftmost and the rightmost gate are on the same net as the source or drain piece on their outer side |
@@ -63,10 +64,11 @@ The LEF is parsed strictly. Keywords must be upper case, every PIN, PORT, OBS an
 The check prints one line per check of each cell as it runs, and a last line that counts the cells:
 
     pair: ring n TAIL closed around 44 gates, inside nwell, on TAIL
+    pair: gates: all 44 inside a listed ring
     pair: FAIL row 2 at (6.205, 18.305)-(39.705, 28.305) um has no dummy at the right end: ...
     layout check: 2 cells passed, 1 failed
 
-A line with `FAIL` after the cell name is a failed check. Every failing ring, row end and label is reported, not only the first. Coordinates are in um, in the frame of the top cell, and a bounding box is given as (left, bottom)-(right, top).
+A line with `FAIL` after the cell name is a failed check. Every failing ring, gate, row end and label is reported, not only the first. Coordinates are in um, in the frame of the top cell, and a bounding box is given as (left, bottom)-(right, top).
 
 | message | meaning |
 |---|---|
@@ -76,7 +78,7 @@ A line with `FAIL` after the cell name is a failed check. Every failing ring, ro
 | `ring ... is open, its tap has no hole` | the ring has a gap, even of one grid step, or a missing side |
 | `ring ... is not one ring, its tap has N holes` | the tap crosses the inside of the ring |
 | `ring ... holds no gate in its hole` | the ring encloses no device |
-| `ring ...: N gates lie outside its hole, within BOX` | devices stick out of the ring, and BOX bounds them |
+| `gate at BOX lies in the hole of no listed ring` | a device sits outside every ring, or in a ring that is open or was not matched |
 | `ring ... is not inside nwell` | part of an n-tap ring has no nwell under it |
 | `ring ... is on the wrong net: expected VSS, found ...` | the ring carries another label, labels shorted together (`nets A, B shorted together`) or none (`an unlabelled net`) |
 | `ring ... found a piece of VSS cut off from that pin` | the ring is labelled correctly but is not connected to the named pin of its own net |
@@ -107,4 +109,4 @@ A line with `FAIL` after the cell name is a failed check. Every failing ring, ro
 
 ## Limits
 
-The check compares nets, not shapes, so it does not care which layer ties a dummy gate to its strip. It will therefore accept an end gate whose own function ties it to the outer strip, for example a diode-connected device. It will also accept a dummy whose gate and outer strip are tied together but float as a pair. Ring width, spacing and enclosure rules are left to DRC, and each listed ring is expected to surround every gate of the cell, so cells with side-by-side rings cannot be described yet. Any extra tap piece, such as a body strip inside a row, is counted as a ring of its kind. A probe label counts as a name of the net under it, so a probe on the net of a ring makes that ring fail as shorted. Only the RECTs of a LEF pin are read, so a port label on a POLYGON of its pin fails. A pin shape without a label is not reported.
+The check compares nets, not shapes, so it does not care which layer ties a dummy gate to its strip. It will therefore accept an end gate whose own function ties it to the outer strip, for example a diode-connected device. It will also accept a dummy whose gate and outer strip are tied together but float as a pair. Ring width, spacing and enclosure rules are left to DRC. Any extra tap piece, such as a body strip inside a row, is counted as a ring of its kind. Two rings on one net must be joined inside the cell, because every label of a ring's net must be on that ring's net. A probe label counts as a name of the net under it, so a probe on the net of a ring makes that ring fail as shorted. Only the RECTs of a LEF pin are read, so a port label on a POLYGON of its pin fails. A pin shape without a label is not reported.
