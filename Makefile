@@ -7,7 +7,7 @@ TARGETS := designs/targets.toml
 TABLES := $(wildcard designs/gmid/*.tsv)
 WIRING := designs/wiring.toml
 CONFIGS := signoff/acbc.toml
-JUNCTION_CELLS := ptap_ring nwell_ring pair sinks load
+JUNCTION_CELLS := ptap_ring nwell_ring pair sinks load pmirror nmirror reference startup
 
 # Stop when a committed view that a target simulates differs from its fresh build
 define fresh

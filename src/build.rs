@@ -76,9 +76,40 @@ pub fn all_cells(record: &Record) -> Result<Vec<Built>, String> {
         cells::pair::pair(&device("M11")?, &device("M12")?)?,
         sinks,
         load,
+        cells::bias::pmirror(record)?,
+        cells::bias::nmirror(record)?,
+        cells::bias::reference(record)?,
+        cells::bias::startup(record)?,
         mim_array("mim_cm", &capacitor("Cm")?, "mim_cm: Miller capacitor Cm, cap_mim_m3_1 units")?,
         mim_array("mim_ca", &capacitor("Ca")?, "mim_ca: ac coupling capacitor Ca, cap_mim_m3_1 units")?,
     ])
+}
+
+/// Budget of one GDS file that holds every group cell and the MIM cells, each shared cell once.
+pub const LIBRARY_BUDGET: usize = 38_000;
+
+/// Cells that show a primitive on its own and that the amplifier does not place.
+pub const PRIMITIVE_CELLS: [&str; 2] = ["ptap_ring", "nwell_ring"];
+
+/// Size of one GDS library of the cells that the amplifier places, each shared subcell once.
+pub fn library_size(built: &[Built]) -> usize {
+    let placed: Vec<&Built> = built.iter().filter(|cell| !PRIMITIVE_CELLS.contains(&cell.top.as_str())).collect();
+    let mut lib = crate::geometry::Library::new();
+    for cell in &placed {
+        lib.merge(cell.lib.clone());
+    }
+    let tops: Vec<&str> = placed.iter().map(|cell| cell.top.as_str()).collect();
+    gds::size_of_all(&lib, &tops)
+}
+
+/// Refuses a library of the amplifier's cells over its budget.
+pub fn check_library_size(bytes: usize) -> Result<(), String> {
+    if bytes > LIBRARY_BUDGET {
+        return Err(format!(
+            "the amplifier's cells take {bytes} bytes of GDS with every shared cell once, over the budget of {LIBRARY_BUDGET}"
+        ));
+    }
+    Ok(())
 }
 
 /// Cells that have a schematic and no layout yet.
@@ -86,11 +117,18 @@ pub fn schematic_cells(record: &Record) -> Result<Vec<Circuit>, String> {
     Ok(vec![cells::acbc::schematic(record)?])
 }
 
+/// Views of every cell, and the size of one GDS library that holds them all.
+pub struct Output {
+    pub views: Vec<Views>,
+    pub library_bytes: usize,
+}
+
 /// Draws every cell and writes its views under `out`; nothing is written unless every view passes.
-pub fn build(record_path: &Path, out: &Path) -> Result<Vec<Views>, String> {
+pub fn build(record_path: &Path, out: &Path) -> Result<Output, String> {
     let record = Record::read(record_path).map_err(|e| e.to_string())?;
     let built = all_cells(&record)?;
     let views: Vec<Views> = built.iter().map(Views::of).collect();
+    let library_bytes = library_size(&built);
     let mut schematics: Vec<(String, Vec<u8>)> = schematic_cells(&record)?
         .iter()
         .map(|circuit| (format!("cells/{}.spice", circuit.name), circuit.to_spice().into_bytes()))
@@ -100,6 +138,7 @@ pub fn build(record_path: &Path, out: &Path) -> Result<Vec<Views>, String> {
     for view in &views {
         view.check_sizes()?;
     }
+    check_library_size(library_bytes)?;
     for (path, bytes) in &schematics {
         views::check_view_size(path, bytes.len() as u64)?;
     }
@@ -110,5 +149,5 @@ pub fn build(record_path: &Path, out: &Path) -> Result<Vec<Views>, String> {
         std::fs::create_dir_all(path.parent().expect("folder")).map_err(|e| format!("{}: {e}", path.display()))?;
         std::fs::write(&path, bytes).map_err(|e| format!("{}: {e}", path.display()))?;
     }
-    Ok(views)
+    Ok(Output { views, library_bytes })
 }

@@ -20,6 +20,8 @@ pub struct Junction {
 pub struct Totals {
     pub nets: BTreeMap<String, (String, Junction)>,
     pub transistors: usize,
+    /// Transistors with drain and source on one net, left out of the totals
+    pub shorted: usize,
 }
 
 impl Totals {
@@ -121,9 +123,16 @@ fn instance(tokens: &[&str], totals: &mut Totals) -> Result<(), String> {
         }
     };
     let (ad, source_area, pd, ps) = (value("ad")?, value("as")?, value("pd")?, value("ps")?);
+    totals.transistors += 1;
+
+    // Leave out a shorted dummy: Magic gives such a device the whole diffusion of its node,
+    // which the other devices on that node report again, so its figures count nothing real
+    if nets[0].eq_ignore_ascii_case(nets[2]) {
+        totals.shorted += 1;
+        return Ok(());
+    }
     totals.add(nets[0], ad, pd);
     totals.add(nets[2], source_area, ps);
-    totals.transistors += 1;
     Ok(())
 }
 
@@ -177,6 +186,8 @@ impl NetRow {
 #[derive(Clone, Debug, PartialEq)]
 pub struct Comparison {
     pub rows: Vec<NetRow>,
+    /// Shorted transistors left out of the schematic and the extracted netlist
+    pub shorted: (usize, usize),
     /// Net, figure ("area" or "perimeter") and difference in percent of the largest difference
     pub worst: Option<(String, &'static str, f64)>,
     pub failures: Vec<String>,
@@ -192,6 +203,7 @@ impl Comparison {
         for row in &self.rows {
             let _ = writeln!(text, "{}", row.line());
         }
+        let _ = writeln!(text, "shorted transistors left out: {} in the schematic, {} extracted", self.shorted.0, self.shorted.1);
         if let Some((net, figure, difference)) = &self.worst {
             let _ = writeln!(text, "worst: {net} {figure} {difference:+.2} %, limit {LIMIT_PERCENT} %");
         }
@@ -228,7 +240,7 @@ pub fn compare(schematic: &Totals, extracted: &Totals) -> Comparison {
         }
         rows.push(row);
     }
-    Comparison { rows, worst, failures }
+    Comparison { rows, shorted: (schematic.shorted, extracted.shorted), worst, failures }
 }
 
 /// Reads both netlists and compares them; the report is returned either way.

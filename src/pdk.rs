@@ -20,6 +20,8 @@ pub enum Layer {
     Nsdm,
     Psdm,
     Lvtn,
+    Hvi,
+    Lvid,
     Licon,
     Li,
     Mcon,
@@ -45,6 +47,8 @@ impl Layer {
             Layer::Nsdm => (93, 44),
             Layer::Psdm => (94, 20),
             Layer::Lvtn => (125, 44),
+            Layer::Hvi => (75, 20),
+            Layer::Lvid => (81, 60),
             Layer::Licon => (66, 44),
             Layer::Li => (67, 20),
             Layer::Mcon => (67, 44),
@@ -106,6 +110,8 @@ pub mod rule {
     pub const POLY_8: i64 = 250;
     pub const NSDM_PSDM_5A: i64 = 125;
     pub const LVTN_9: i64 = 180;
+    pub const HVI_DIFF: i64 = 185;
+    pub const LVID_GATE: i64 = 100;
     pub const LICON_1: i64 = 170;
     pub const LICON_5C: i64 = 60;
     pub const LICON_7: i64 = 120;
@@ -114,8 +120,10 @@ pub mod rule {
     pub const LI_5: i64 = 80;
     pub const CT_1: i64 = 170;
     pub const CT_2: i64 = 190;
+    pub const MET1_4: i64 = 30;
     pub const VIA_1A: i64 = 150;
     pub const VIA_5A: i64 = 85;
+    pub const VIA2_1A: i64 = 200;
     pub const CAPM_1: i64 = 1000;
     pub const CAPM_2A: i64 = 840;
     pub const CAPM_3: i64 = 140;

@@ -4,8 +4,8 @@ use std::path::{Path, PathBuf};
 use std::process::Command;
 
 use torab::build::{all_cells, schematic_cells};
-use torab::cells::row::{row_cell, RowSpec, Strips};
-use torab::geometry::{Library, Rect};
+use torab::cells::row::{draw_row, Counters, EndTie, RowDevice, RowSpec, Slot, Strips};
+use torab::geometry::{Cell, Library, Rect, Transform};
 use torab::junctions::{check, compare, parse, read, Comparison, Junction, LIMIT_PERCENT};
 use torab::pdk::{Device, DeviceKind, Layer};
 use torab::sizing::Record;
@@ -133,22 +133,17 @@ fn ring_row_with_dummies_matches_magic() {
 fn abba_row_with_dummies_by_hand() {
     // Fingers of 5/1 um: a strip is 0.5 * 5 = 2.5 um2 with 2 * 5.5 = 11 um of perimeter,
     // half of it 1.25 um2 and 5.5 um
-    let spec = RowSpec {
-        name: "row".to_string(),
-        device: Device::new(DeviceKind::Pfet01v8Lvt, 10.0, 1.0, 2).unwrap(),
-        pattern: vec![0, 1, 1, 0],
-        dummies: 1,
-        gate_bus: vec![0, 1],
-        drain_bus: vec![2, 3],
-        bus_nets: ["GA", "GB", "DA", "DB"].iter().map(|s| s.to_string()).collect(),
-        source_net: "S".to_string(),
-        device_names: vec!["MA".to_string(), "MB".to_string()],
-    };
+    let devices = vec![RowDevice::new("MA", "DA", "GA", "S"), RowDevice::new("MB", "DB", "GB", "S")];
+    let buses: Vec<String> = ["GA", "GB", "DA", "DB"].iter().map(|s| s.to_string()).collect();
+    let plan = [Slot::Drain(0), Slot::Source, Slot::Drain(1), Slot::Source, Slot::Drain(0)];
+    let device = Device::new(DeviceKind::Pfet01v8Lvt, 10.0, 1.0, 2).unwrap();
+    let spec = RowSpec::planned("row", device, devices, &plan, "S", "S", &buses, EndTie::Rail).unwrap();
     let mut lib = Library::new();
     torab::cells::add_via_cells(&mut lib);
+    let mut cell = Cell::new("row");
     let mut circuit = Circuit::new("row", "row", &["GA", "GB", "DA", "DB", "S"]);
-    let mut counters = vec![0usize; 3];
-    row_cell(&mut lib, &spec, &mut circuit, &mut counters);
+    let spans = vec![Some((0, spec.length())); 5];
+    draw_row(&mut lib, &mut cell, &spec, Transform::default(), &spans, &mut circuit, &mut Counters::default());
     let found = junctions_of(&circuit);
     println!("{found:?}");
     let half = um(1.25, 1.25, 5.5, 5.5);
@@ -164,8 +159,10 @@ fn abba_row_with_dummies_by_hand() {
 #[test]
 fn layout_draws_the_strips() {
     let built = torab::cells::ring::ptap_ring();
-    let shapes = built.lib.flatten("ptap_ring_row");
-    let diffusion: Vec<Rect> = shapes.iter().filter(|(layer, _)| *layer == Layer::Diff).map(|(_, r)| *r).collect();
+    let shapes = built.lib.flatten("ptap_ring");
+    let drawn: Vec<Rect> = shapes.iter().filter(|(layer, _)| *layer == Layer::Diff).map(|(_, r)| *r).collect();
+    let origin = drawn.iter().fold(drawn[0], |a, r| a.union(r));
+    let diffusion: Vec<Rect> = drawn.iter().map(|r| Rect::new(r.x0 - origin.x0, r.y0 - origin.y0, r.x1 - origin.x0, r.y1 - origin.y0)).collect();
     let strips = Strips { fingers: 4, width: 2000, pitch: 1500 };
     for t in 0..=4 {
         let strip = strips.strip(t).rect;
@@ -242,6 +239,18 @@ fn swapped_drain_and_source_sum_the_same() {
     let d = comparison.rows.iter().find(|r| r.net == "D").unwrap();
     assert_eq!(d.schematic, Some(Junction { area: 2.0, perimeter: 10.0 }));
     assert_eq!(d.extracted, d.schematic);
+}
+
+#[test]
+fn shorted_dummies_are_left_out_on_both_sides() {
+    // Only M1's junctions count: D 2 um2 and 10 um, VSS 1 um2 and 5 um
+    let comparison = compared("shorted.spice", "shorted_extracted.spice");
+    assert!(comparison.passed(), "{:?}", comparison.failures);
+    assert_eq!(comparison.shorted, (2, 2));
+    let vss = comparison.rows.iter().find(|r| r.net == "VSS").unwrap();
+    assert_eq!(vss.schematic, Some(Junction { area: 1.0, perimeter: 5.0 }));
+    assert_eq!(vss.extracted, vss.schematic);
+    assert!(comparison.report().contains("shorted transistors left out: 2 in the schematic, 2 extracted"));
 }
 
 #[test]

@@ -5,6 +5,7 @@ use std::process::Command;
 
 use torab::build::all_cells;
 use gds21::{GdsElement, GdsLibrary};
+use torab::cells::ring::{NTAP_TILE, PTAP_TILE};
 use torab::cells::Built;
 use torab::geometry::{Cell, Instance, Library, Pin, Rect, Transform};
 use torab::pdk::{Layer, GRID};
@@ -67,41 +68,26 @@ fn run(test: &str, built: &Built) -> (i32, String) {
     result
 }
 
-/// The ring cell of a built cell whose tap sits under the given implant.
-fn ring_cell_name(built: &Built, implant: Layer) -> String {
-    built
-        .lib
-        .cells
-        .values()
-        .find(|c| c.shapes.iter().any(|(l, _)| *l == Layer::Tap) && c.shapes.iter().any(|(l, _)| *l == implant))
-        .map(|c| c.name.clone())
-        .expect("a ring cell")
-}
-
-/// Removes the right side of a ring (its tap, li1 and met1), or cuts it by `gap` at mid height.
+/// Removes the right side of a ring, or cuts it by `gap` at mid height. The ring is the
+/// array of the tile of the given implant that places its left and right sides.
 fn open_ring(built: &mut Built, implant: Layer, gap: Option<i64>) {
-    let name = ring_cell_name(built, implant);
-    let ring = built.lib.cells.get_mut(&name).unwrap();
-    let right = ring
-        .shapes
+    let tile = if implant == Layer::Psdm { PTAP_TILE } else { NTAP_TILE };
+    let top = built.lib.cells.get_mut(&built.top).unwrap();
+    let index = top
+        .instances
         .iter()
-        .filter(|(l, _)| *l == Layer::Tap)
-        .map(|(_, r)| *r)
-        .max_by_key(|r| (r.x1, -r.width()))
-        .unwrap();
-    let mut kept = Vec::new();
-    for (layer, rect) in ring.shapes.drain(..) {
-        if rect == right && matches!(layer, Layer::Tap | Layer::Li | Layer::Met1) {
-            if let Some(gap) = gap {
-                let mid = (rect.y0 + rect.y1) / 2 / GRID * GRID;
-                kept.push((layer, Rect::new(rect.x0, rect.y0, rect.x1, mid)));
-                kept.push((layer, Rect::new(rect.x0, mid + gap, rect.x1, rect.y1)));
-            }
-            continue;
-        }
-        kept.push((layer, rect));
+        .position(|i| i.cell == tile && i.cols == 2 && i.rows > 1)
+        .expect("the sides of a ring");
+    let sides = top.instances.remove(index);
+    let left = Instance::array(tile, sides.at, 1, sides.rows, 0, sides.pitch_y);
+    top.instances.push(left);
+    if let Some(gap) = gap {
+        let lower = sides.rows / 2;
+        let x = sides.at.dx + sides.pitch_x;
+        top.instances.push(Instance::array(tile, Transform::shift(x, sides.at.dy), 1, lower, 0, sides.pitch_y));
+        let y = sides.at.dy + lower * sides.pitch_y + gap;
+        top.instances.push(Instance::array(tile, Transform::shift(x, y), 1, sides.rows - lower, 0, sides.pitch_y));
     }
-    ring.shapes = kept;
 }
 
 #[test]
@@ -179,13 +165,14 @@ fn ring_on_another_net_than_expected_fails() {
     assert!(text.contains("expected D"), "{text}");
 }
 
-/// Removes the li1 tie of the dummy at the right end of a row.
+/// Removes the li1 tie of the dummy at the right end of the top row.
 fn untie_right_dummy(built: &mut Built) {
-    let row = built.lib.cells.values_mut().find(|c| c.name.ends_with("_row")).expect("a row cell");
-    let right = row.shapes.iter().filter(|(l, _)| *l == Layer::Li).map(|(_, r)| r.x1).max().unwrap();
-    let before = row.shapes.len();
-    row.shapes.retain(|(l, r)| !(*l == Layer::Li && r.x1 == right));
-    assert!(row.shapes.len() < before);
+    let top = built.lib.cells.get_mut(&built.top).unwrap();
+    let ties = top.instances.iter().filter(|i| i.cell.starts_with("tr"));
+    let right = ties.map(|i| (i.at.dy, i.at.dx)).max().expect("a tie on the right");
+    let before = top.instances.len();
+    top.instances.retain(|i| !(i.cell.starts_with("tr") && (i.at.dy, i.at.dx) == right));
+    assert_eq!(top.instances.len(), before - 1);
 }
 
 #[test]

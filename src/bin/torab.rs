@@ -75,8 +75,8 @@ fn options(args: &[String], known: &mut [(&str, PathBuf)]) -> Result<(), String>
 fn build(args: &[String]) -> Result<(), String> {
     let mut known = [("--record", PathBuf::from("designs/acbc.toml")), ("--out", PathBuf::from("build"))];
     options(args, &mut known)?;
-    let views = torab::build::build(&known[0].1, &known[1].1)?;
-    for view in views {
+    let output = torab::build::build(&known[0].1, &known[1].1)?;
+    for view in &output.views {
         println!(
             "built {}: spice {} B, lef {} B, gds {} B",
             view.name,
@@ -85,6 +85,12 @@ fn build(args: &[String]) -> Result<(), String> {
             view.gds.len()
         );
     }
+    println!(
+        "gds of the {} cells that the amplifier places, in one library with every shared subcell once: {} B (budget {} B)",
+        output.views.len() - torab::build::PRIMITIVE_CELLS.len(),
+        output.library_bytes,
+        torab::build::LIBRARY_BUDGET
+    );
     Ok(())
 }
 

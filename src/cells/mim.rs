@@ -15,7 +15,7 @@ const PLATE_MARGIN: i64 = 1000;
 const VIA3_PITCH: i64 = 1000;
 const VIA3_MARGIN: i64 = 500;
 /// Name of the cell holding one via3.
-const VIA3: &str = "torab_via3";
+const VIA3: &str = "v3";
 
 // Check the fixed dimensions against the rules they must keep
 const _: () = assert!(VIA3_PITCH - rule::VIA3_1 >= rule::VIA3_2);

@@ -1,7 +1,8 @@
 // Interdigitated mirrors
 
-use crate::cells::ring::{guarded, Tap};
-use crate::cells::row::RowSpec;
+use crate::cells::group::{group, Section};
+use crate::cells::ring::Tap;
+use crate::cells::row::{EndTie, RowDevice, RowSpec, Slot};
 use crate::cells::Built;
 use crate::pdk::Device;
 
@@ -42,6 +43,13 @@ pub fn mirror(name: &str, a: &Side, b: &Side, source: &str, tap: Tap, about: &st
     }
     let pattern = interleave(a.device.fingers, b.device.fingers)?;
 
+    // Strips: the drain of each finger pair, with a source between every two
+    let mut plan = vec![Slot::Drain(pattern[0])];
+    for pair in pattern[1..pattern.len() - 1].chunks(2) {
+        plan.extend([Slot::Source, Slot::Drain(pair[0])]);
+    }
+    plan.extend([Slot::Source, Slot::Drain(pattern[pattern.len() - 1])]);
+
     // Buses: the gate nets, then the drain nets, each once
     let mut buses: Vec<String> = Vec::new();
     for net in [&a.gate, &b.gate, &a.drain, &b.drain] {
@@ -49,18 +57,13 @@ pub fn mirror(name: &str, a: &Side, b: &Side, source: &str, tap: Tap, about: &st
             buses.push(net.clone());
         }
     }
-    let bus = |net: &String| buses.iter().position(|b| b == net).expect("listed bus");
-    let spec = RowSpec {
-        name: format!("{name}_row"),
-        device: a.device,
-        pattern,
-        dummies: 1,
-        gate_bus: vec![bus(&a.gate), bus(&b.gate)],
-        drain_bus: vec![bus(&a.drain), bus(&b.drain)],
-        bus_nets: buses.clone(),
-        source_net: source.to_string(),
-        device_names: vec![a.name.clone(), b.name.clone()],
-    };
-    spec.check()?;
-    Ok(guarded(name, tap, source, &spec, about))
+    let devices = vec![
+        RowDevice::new(&a.name, &a.drain, &a.gate, source),
+        RowDevice::new(&b.name, &b.drain, &b.gate, source),
+    ];
+    let row = RowSpec::planned(&format!("{name}_row"), a.device, devices, &plan, source, source, &buses, EndTie::Rail)?;
+    let mut ports: Vec<&str> = buses.iter().map(String::as_str).collect();
+    ports.push(source);
+    let section = Section { rows: vec![row], tap, net: source.to_string(), guard: None };
+    group(name, about, &ports, &[section])
 }

@@ -1,6 +1,8 @@
 // Layout primitives and the cells built from them
 
 pub mod acbc;
+pub mod bias;
+pub mod group;
 pub mod mim;
 pub mod mirror;
 pub mod pair;
@@ -22,10 +24,15 @@ pub struct Built {
     pub circuit: Circuit,
 }
 
+// Cells that every drawing shares have short names, because a GDS file repeats the name in
+// every reference and the amplifier's file must stay within its byte budget.
+
 /// Name of the cell holding one licon with one mcon above it.
-pub const LICON_MCON: &str = "torab_licon_mcon";
+pub const LICON_MCON: &str = "ct";
 /// Name of the cell holding one via1.
-pub const VIA1: &str = "torab_via1";
+pub const VIA1: &str = "v1";
+/// Name of the cell holding one via2.
+pub const VIA2: &str = "v2";
 
 /// Adds the contact and via cells that every primitive places.
 pub fn add_via_cells(lib: &mut Library) {
@@ -36,6 +43,10 @@ pub fn add_via_cells(lib: &mut Library) {
 
     let mut via = Cell::new(VIA1);
     via.add(Layer::Via1, Rect::centred(0, 0, rule::VIA_1A, rule::VIA_1A));
+    lib.add(via);
+
+    let mut via = Cell::new(VIA2);
+    via.add(Layer::Via2, Rect::centred(0, 0, rule::VIA2_1A, rule::VIA2_1A));
     lib.add(via);
 }
 
@@ -69,39 +80,10 @@ pub fn contact_row(cell: &mut Cell, y: i64, x0: i64, x1: i64, margin: i64) -> i6
     count
 }
 
-/// Places one via1; the met1 and met2 around it are drawn by the caller.
-pub fn via1(cell: &mut Cell, x: i64, y: i64) {
-    cell.place(Instance::single(VIA1, Transform::shift(x, y)));
-}
-
 /// Height of every met2 bus and pin.
 pub const BUS_HEIGHT: i64 = 400;
 /// Length of a pin stub beyond the outermost ring.
 pub const PIN_LENGTH: i64 = 800;
-
-/// Draws a met2 source bus across a ring, tied to both of its sides, out to a pin at x = edge.
-pub fn source_bus(cell: &mut Cell, ring: &ring::RingSpec, y: i64, net: &str, pin_start: i64, edge: i64) {
-    let outer = ring.outer();
-    let half = BUS_HEIGHT / 2;
-    cell.add(Layer::Met2, Rect::new(outer.x0, y - half, pin_start, y + half));
-    via1(cell, outer.x0 + ring.width / 2, y);
-    via1(cell, ring.inner.x1 + ring.width / 2, y);
-    bus_pin(cell, net, y, pin_start, edge);
-}
-
-/// Runs a met2 bus from x0 to a pin stub that ends at x = edge.
-pub fn bus_out(cell: &mut Cell, net: &str, y: i64, x0: i64, pin_start: i64, edge: i64) {
-    let half = BUS_HEIGHT / 2;
-    cell.add(Layer::Met2, Rect::new(x0, y - half, pin_start, y + half));
-    bus_pin(cell, net, y, pin_start, edge);
-}
-
-fn bus_pin(cell: &mut Cell, net: &str, y: i64, pin_start: i64, edge: i64) {
-    let half = BUS_HEIGHT / 2;
-    let pin = Rect::new(pin_start, y - half, edge, y + half);
-    cell.add(Layer::Met2, pin);
-    cell.pin(net, Layer::Met2, pin);
-}
 
 /// Rounds down to the manufacturing grid.
 pub fn snap(value: i64) -> i64 {

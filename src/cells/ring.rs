@@ -1,12 +1,10 @@
 // Guard rings
 
-use crate::cells::row::{row_cell, RowSpec, SOURCE_BUS_Y};
-use crate::cells::{
-    add_via_cells, bus_out, contact_column, contact_row, move_to_origin, source_bus, Built, BUS_HEIGHT, PIN_LENGTH,
-};
+use crate::cells::group::{group, Section};
+use crate::cells::row::{EndTie, RowDevice, RowSpec, Slot};
+use crate::cells::{Built, LICON_MCON};
 use crate::geometry::{Cell, Instance, Library, Rect, Transform};
 use crate::pdk::{rule, Device, DeviceKind, Layer};
-use crate::views::spice::Circuit;
 
 #[derive(Clone, Copy, Debug, PartialEq, Eq)]
 pub enum Tap {
@@ -15,6 +13,15 @@ pub enum Tap {
     /// n+ tap inside an n-well that covers the ring and everything within it
     N,
 }
+
+/// Margin between the devices and buses of a ring and its inner edge.
+pub const RING_MARGIN: i64 = 700;
+/// Width of every guard ring, and the side of its tile.
+pub const RING_WIDTH: i64 = 500;
+
+/// Names of the ring tiles that every ring of the library shares.
+pub const PTAP_TILE: &str = "ptap";
+pub const NTAP_TILE: &str = "ntap";
 
 #[derive(Clone, Debug)]
 pub struct RingSpec {
@@ -25,11 +32,19 @@ pub struct RingSpec {
 }
 
 impl RingSpec {
+    /// A ring around an area with a margin, its inner box rounded up to whole tiles.
+    pub fn around(tap: Tap, area: Rect, margin: i64, net: &str) -> RingSpec {
+        let inner = area.grow(margin);
+        let whole = |length: i64| (length + RING_WIDTH - 1) / RING_WIDTH * RING_WIDTH;
+        let inner = Rect::new(inner.x0, inner.y0, inner.x0 + whole(inner.width()), inner.y0 + whole(inner.height()));
+        RingSpec { tap, inner, width: RING_WIDTH, net: net.to_string() }
+    }
+
     pub fn outer(&self) -> Rect {
         self.inner.grow(self.width)
     }
 
-    /// Outer edge of the ring's n-well, or of its tap for a p-tap ring.
+    /// Outer edge of the ring's n-well, or of its implant for a p-tap ring.
     pub fn extent(&self) -> Rect {
         match self.tap {
             Tap::N => self.outer().grow(rule::DIFFTAP_10),
@@ -49,104 +64,53 @@ impl RingSpec {
     }
 }
 
-/// Draws a closed ring of tap, implant, li1 and met1 with its contacts.
-pub fn ring_cell(name: &str, spec: &RingSpec, with_pins: bool) -> Cell {
-    let mut cell = Cell::new(name);
-    let implant = match spec.tap {
-        Tap::P => Layer::Psdm,
-        Tap::N => Layer::Nsdm,
-    };
-    let sides = spec.sides();
-
-    // Draw the ring layers side by side
-    for side in sides {
-        cell.add(Layer::Tap, side);
-        cell.add(Layer::Li, side);
-        cell.add(Layer::Met1, side);
+/// Adds the two ring tiles: one square of tap, li1 and met1 with its contact and implant.
+pub fn add_tiles(lib: &mut Library) {
+    for (name, implant) in [(PTAP_TILE, Layer::Psdm), (NTAP_TILE, Layer::Nsdm)] {
+        let mut tile = Cell::new(name);
+        let square = Rect::centred(0, 0, RING_WIDTH, RING_WIDTH);
+        tile.add(Layer::Tap, square);
+        tile.add(Layer::Li, square);
+        tile.add(Layer::Met1, square);
+        tile.add(implant, square.grow(rule::NSDM_PSDM_5A));
+        tile.place(Instance::single(LICON_MCON, Transform::default()));
+        lib.add(tile);
     }
-    let (i, o) = (spec.inner, spec.outer());
-    let grow = rule::NSDM_PSDM_5A;
-    cell.add(implant, Rect::new(o.x0 - grow, o.y0 - grow, o.x1 + grow, i.y0 + grow));
-    cell.add(implant, Rect::new(o.x0 - grow, i.y1 - grow, o.x1 + grow, o.y1 + grow));
-    cell.add(implant, Rect::new(o.x0 - grow, i.y0 + grow, i.x0 + grow, i.y1 - grow));
-    cell.add(implant, Rect::new(i.x1 - grow, i.y0 + grow, o.x1 + grow, i.y1 - grow));
-    if spec.tap == Tap::N {
-        cell.add(Layer::Nwell, spec.extent());
-    }
-
-    // Place contacts along each side, clear of the corners on the short sides
-    let half = spec.width / 2;
-    let margin = rule::LICON_7.max(rule::LI_5);
-    contact_row(&mut cell, o.y0 + half, o.x0, o.x1, margin);
-    contact_row(&mut cell, i.y1 + half, o.x0, o.x1, margin);
-    let corner_gap = rule::CT_2 + rule::LICON_1 / 2;
-    contact_column(&mut cell, o.x0 + half, i.y0, i.y1, corner_gap);
-    contact_column(&mut cell, i.x1 + half, i.y0, i.y1, corner_gap);
-
-    if with_pins {
-        for side in sides {
-            cell.pin(&spec.net, Layer::Met1, side);
-        }
-    }
-    cell
 }
 
-/// A device row inside a guard ring as a sign-off cell: the row's buses come out to pins
-/// on the right edge, and its source bus and the ring carry the ring's net.
-pub fn guarded(name: &str, tap: Tap, net: &str, spec: &RowSpec, about: &str) -> Built {
-    let mut lib = Library::new();
-    add_via_cells(&mut lib);
-    let mut ports: Vec<&str> = spec.bus_nets.iter().map(String::as_str).collect();
-    ports.push(net);
-    let mut circuit = Circuit::new(name, about, &ports);
-    let mut counters = vec![0usize; spec.device_names.len() + 1];
-    let row = row_cell(&mut lib, spec, &mut circuit, &mut counters);
-
-    let mut cell = Cell::new(name);
-    cell.place(Instance::single(&row, Transform::default()));
-    let inner = Rect::new(0, SOURCE_BUS_Y - BUS_HEIGHT / 2, spec.length(), spec.top()).grow(RING_MARGIN);
-    let ring = RingSpec { tap, inner, width: RING_WIDTH, net: net.to_string() };
-    let ring_name = format!("{name}_guard");
-    lib.add(ring_cell(&ring_name, &ring, false));
-    cell.place(Instance::single(&ring_name, Transform::default()));
-
-    // Pins: the buses on the right edge, the ring itself for its net
-    let pin_start = ring.extent().x1 + 200;
-    let edge = pin_start + PIN_LENGTH;
-    source_bus(&mut cell, &ring, SOURCE_BUS_Y, net, pin_start, edge);
-    for (k, bus) in spec.bus_nets.iter().enumerate() {
-        bus_out(&mut cell, bus, spec.bus_y(k), spec.length(), pin_start, edge);
+/// Draws a closed ring into a cell, raised by dy: four arrays of its tile, and the n-well of
+/// an n-tap ring.
+pub fn draw_ring(cell: &mut Cell, spec: &RingSpec, dy: i64) {
+    assert_eq!(spec.width, RING_WIDTH, "{}: a ring is one tile wide", cell.name);
+    let tile = match spec.tap {
+        Tap::P => PTAP_TILE,
+        Tap::N => NTAP_TILE,
+    };
+    // Place the bottom and top sides as one array, and the left and right sides as another
+    let half = RING_WIDTH / 2;
+    let [bottom, top, left, right] = spec.sides();
+    let cols = bottom.width() / RING_WIDTH;
+    let at = Transform::shift(bottom.x0 + half, bottom.y0 + half + dy);
+    cell.place(Instance::array(tile, at, cols, 2, RING_WIDTH, top.y0 - bottom.y0));
+    let rows = left.height() / RING_WIDTH;
+    let at = Transform::shift(left.x0 + half, left.y0 + half + dy);
+    cell.place(Instance::array(tile, at, 2, rows, right.x0 - left.x0, RING_WIDTH));
+    if spec.tap == Tap::N {
+        cell.add(Layer::Nwell, Transform::shift(0, dy).apply(&spec.extent()));
     }
-    for side in ring.sides() {
-        cell.pin(net, Layer::Met1, side);
-    }
-
-    lib.add(cell);
-    move_to_origin(&mut lib, name);
-    Built { lib, top: name.to_string(), circuit }
 }
 
 /// A guard ring as a sign-off cell of its own, around the device row it guards: two
 /// fingers of one transistor with a dummy at each end, its source and body on the ring's net.
 fn guarded_row(name: &str, tap: Tap, net: &str, device: Device, about: &str) -> Built {
-    let spec = RowSpec {
-        name: format!("{name}_row"),
-        device,
-        pattern: vec![0, 0],
-        dummies: 1,
-        gate_bus: vec![0],
-        drain_bus: vec![1],
-        bus_nets: vec!["G".to_string(), "D".to_string()],
-        source_net: net.to_string(),
-        device_names: vec!["M1".to_string()],
-    };
-    guarded(name, tap, net, &spec, about)
+    let devices = vec![RowDevice::new("M1", "D", "G", net)];
+    let plan = [Slot::Drain(0), Slot::Source, Slot::Drain(0)];
+    let buses = ["G".to_string(), "D".to_string()];
+    let row = RowSpec::planned(&format!("{name}_row"), device, devices, &plan, net, net, &buses, EndTie::Rail)
+        .expect("guarded row");
+    let section = Section { rows: vec![row], tap, net: net.to_string(), guard: None };
+    group(name, about, &["G", "D", net], &[section]).expect("guarded row cell")
 }
-
-/// Margin between a guarded row and the inner edge of its ring.
-pub const RING_MARGIN: i64 = 700;
-/// Width of every guard ring.
-pub const RING_WIDTH: i64 = 500;
 
 /// The p-tap guard ring on VSS around an nfet_01v8_lvt row.
 pub fn ptap_ring() -> Built {

@@ -85,10 +85,19 @@ fn dates() -> GdsDateTimes {
 
 /// The whole hierarchy under one top cell, in a GDS library of 1 nm database units.
 pub fn library(lib: &Library, top: &str) -> GdsLibrary {
-    let mut gds = GdsLibrary::new(top);
+    library_of(lib, top, &[top])
+}
+
+/// The hierarchies of several top cells in one GDS library, every shared cell written once.
+pub fn library_of(lib: &Library, name: &str, tops: &[&str]) -> GdsLibrary {
+    let mut gds = GdsLibrary::new(name);
     gds.units = GdsUnits::new(1e-3, 1e-9);
     gds.dates = dates();
-    for cell in lib.hierarchy(top) {
+    let mut wanted = std::collections::BTreeSet::new();
+    for top in tops {
+        wanted.extend(lib.hierarchy(top).into_iter().map(|cell| cell.name.clone()));
+    }
+    for cell in lib.order.iter().filter(|name| wanted.contains(*name)).map(|name| lib.cell(name)) {
         let mut gds_struct = GdsStruct::new(&cell.name);
         gds_struct.dates = dates();
         for (layer, rect) in &cell.shapes {
@@ -117,4 +126,11 @@ pub fn to_bytes(lib: &Library, top: &str) -> Vec<u8> {
     let mut bytes = Vec::new();
     library(lib, top).write(&mut bytes).expect("GDS to memory");
     bytes
+}
+
+/// Size of one GDS file that holds several top cells with their shared cells once.
+pub fn size_of_all(lib: &Library, tops: &[&str]) -> usize {
+    let mut bytes = Vec::new();
+    library_of(lib, "torab", tops).write(&mut bytes).expect("GDS to memory");
+    bytes.len()
 }

@@ -1,0 +1,220 @@
+// Group cells against their schematics and the shared drawing cells
+
+use std::collections::BTreeMap;
+use std::path::Path;
+
+use gds21::{GdsElement, GdsLibrary};
+use torab::build::{all_cells, check_library_size, library_size, Views, LIBRARY_BUDGET};
+use torab::cells::bias::drain_plan;
+use torab::cells::row::Slot;
+use torab::cells::Built;
+use torab::geometry::Rect;
+use torab::pdk::Layer;
+use torab::sizing::Record;
+use torab::views::spice::Part;
+
+fn record() -> Record {
+    Record::read(&Path::new(env!("CARGO_MANIFEST_DIR")).join("designs/acbc.toml")).unwrap()
+}
+
+fn built() -> Vec<Built> {
+    all_cells(&record()).unwrap()
+}
+
+fn cell(name: &str) -> Built {
+    built().into_iter().find(|c| c.top == name).unwrap()
+}
+
+fn intersection(a: &Rect, b: &Rect) -> Option<Rect> {
+    let r = Rect { x0: a.x0.max(b.x0), y0: a.y0.max(b.y0), x1: a.x1.min(b.x1), y1: a.y1.min(b.y1) };
+    (r.x0 < r.x1 && r.y0 < r.y1).then_some(r)
+}
+
+/// Type, finger width and length of every gate of a layout, read from the layers over it.
+fn gates(cell: &Built) -> BTreeMap<(String, i64, i64), usize> {
+    let shapes = cell.lib.flatten(&cell.top);
+    let covered = |layer: Layer, gate: &Rect| {
+        shapes.iter().any(|(l, r)| *l == layer && r.x0 <= gate.x0 && r.y0 <= gate.y0 && gate.x1 <= r.x1 && gate.y1 <= r.y1)
+    };
+    let mut found = BTreeMap::new();
+    for (layer, poly) in &shapes {
+        if *layer != Layer::Poly {
+            continue;
+        }
+        for (other, diff) in &shapes {
+            let Some(gate) = (*other == Layer::Diff).then(|| intersection(poly, diff)).flatten() else { continue };
+            let kind = match (covered(Layer::Psdm, &gate), covered(Layer::Nsdm, &gate), covered(Layer::Hvi, &gate)) {
+                (true, false, false) if covered(Layer::Nwell, &gate) && covered(Layer::Lvtn, &gate) => "pfet_01v8_lvt",
+                (false, true, false) if covered(Layer::Lvtn, &gate) && !covered(Layer::Lvid, &gate) => "nfet_01v8_lvt",
+                (false, true, true) if covered(Layer::Lvtn, &gate) && covered(Layer::Lvid, &gate) => "nfet_03v3_nvt",
+                _ => "unknown",
+            };
+            *found.entry((kind.to_string(), gate.height(), gate.width())).or_insert(0) += 1;
+        }
+    }
+    found
+}
+
+fn schematic(cell: &Built) -> BTreeMap<(String, i64, i64), usize> {
+    let mut found = BTreeMap::new();
+    for element in &cell.circuit.elements {
+        if let Part::Mos(device, _) = element.part {
+            *found.entry((device.kind.short_name().to_string(), device.w, device.l)).or_insert(0) += 1;
+        }
+    }
+    found
+}
+
+#[test]
+fn every_cell_lists_each_gate_of_its_layout() {
+    for cell in built() {
+        if cell.top.starts_with("mim_") {
+            continue;
+        }
+        let in_layout = gates(&cell);
+        let expected = schematic(&cell);
+        println!("{}: layout {in_layout:?}", cell.top);
+        assert_eq!(in_layout, expected, "{}", cell.top);
+    }
+}
+
+#[test]
+fn bias_cells_hold_every_finger_of_the_record() {
+    let record = record();
+    for (name, devices) in [
+        ("pmirror", vec!["MBP", "M10"]),
+        ("nmirror", vec!["MBN", "MFP", "Mxs", "Mys"]),
+        ("reference", vec!["MP1", "MP2", "MFN", "MFC", "MN1", "MN2", "MPD"]),
+        ("startup", vec!["MPU1", "MPU2", "MPU3", "MSU", "MR", "MRC"]),
+    ] {
+        let built = cell(name);
+        for device in devices {
+            let fingers = built.circuit.elements.iter().filter(|e| e.name.starts_with(&format!("{device}_"))).count();
+            println!("{name}: {device} {fingers} fingers");
+            assert_eq!(fingers as i64, record.device(device).unwrap().fingers, "{name}: {device}");
+        }
+    }
+
+    // Diodes and the stack keep their nets
+    let spice = cell("pmirror").circuit.to_spice();
+    assert!(spice.contains("XMBP_1 PBIAS PBIAS VDD VDD"), "{spice}");
+    assert!(spice.contains("XM10_1 TAIL PBIAS VDD VDD"), "{spice}");
+    let spice = cell("startup").circuit.to_spice();
+    assert!(spice.contains("XMPU2_1 PU2 VSS PU1 VDD"), "{spice}");
+    assert!(spice.contains("XMSU_1 PGATE KICK NGATE VSS sky130_fd_pr__nfet_03v3_nvt"), "{spice}");
+}
+
+/// Names of the cells that a cell's own GDS places, with how often.
+fn references(gds: &GdsLibrary, parent: &str) -> BTreeMap<String, usize> {
+    let mut found = BTreeMap::new();
+    let top = gds.structs.iter().find(|s| s.name == parent).unwrap();
+    for elem in &top.elems {
+        let name = match elem {
+            GdsElement::GdsStructRef(r) => &r.name,
+            GdsElement::GdsArrayRef(r) => &r.name,
+            _ => continue,
+        };
+        *found.entry(name.clone()).or_insert(0) += 1;
+    }
+    found
+}
+
+#[test]
+fn rows_of_one_finger_size_share_one_finger_cell() {
+    // The reference cell's two pfet rows and two nfet rows each reference one gate cell
+    let gds = GdsLibrary::from_bytes(Views::of(&cell("reference")).gds).unwrap();
+    let refs = references(&gds, "reference");
+    for name in ["pl4000x2500", "nl3795x2000"] {
+        assert_eq!(gds.structs.iter().filter(|s| s.name == name).count(), 1, "{name}");
+        assert_eq!(refs.get(name), Some(&2), "{name}: {refs:?}");
+    }
+
+    // The load and pmirror draw 5.58/4 um pfets from the same cell
+    let (load, pmirror) = (cell("load"), cell("pmirror"));
+    assert_eq!(load.lib.cell("pl5580x4000"), pmirror.lib.cell("pl5580x4000"));
+    assert!(references(&GdsLibrary::from_bytes(Views::of(&load).gds).unwrap(), "load").contains_key("pl5580x4000"));
+}
+
+#[test]
+fn one_jumper_cell_serves_every_repeat() {
+    // The pair's ABBA rows: every F1 drain jumper is an element of js2 arrays, each gate
+    // bus gets one array per phase of the pattern, and no jumper is drawn loose
+    let pair = cell("pair");
+    let top = pair.lib.cell("pair");
+    assert!(top.drawn().all(|(layer, _)| *layer != Layer::Via1), "a loose via1 in the pair's top cell");
+    let elements = |name: &str| top.instances.iter().filter(|i| i.cell == name).map(|i| i.cols * i.rows).sum::<i64>();
+    let arrays = |name: &str| top.instances.iter().filter(|i| i.cell == name).count();
+    let f1_strips = pair.circuit.elements.iter().filter(|e| e.nets[0] == "F1").count() as i64;
+    println!("js2: {} elements in {} arrays; jg0 in {} arrays", elements("js2"), arrays("js2"), arrays("jg0"));
+
+    // Each F1 strip serves two fingers, a dummy at each end of the top row among them
+    assert_eq!(2 * elements("js2"), f1_strips);
+    assert_eq!(arrays("js2"), 2, "one array in each row");
+    assert_eq!(arrays("jg0"), 4, "two phases of INN gates in each row");
+    let m11 = record().device("M11").unwrap().fingers;
+    assert_eq!(elements("jg0"), m11);
+}
+
+#[test]
+fn native_device_is_read_back_as_nfet_03v3_nvt() {
+    let startup = cell("startup");
+    let in_layout = gates(&startup);
+    let native: usize = in_layout.iter().filter(|((kind, ..), _)| kind == "nfet_03v3_nvt").map(|(_, n)| n).sum();
+    println!("startup: {in_layout:?}");
+    assert_eq!(in_layout.get(&("nfet_03v3_nvt".to_string(), 500, 800)), Some(&3), "MSU and its two dummies");
+    assert_eq!(native, 3);
+    assert!(!in_layout.keys().any(|(kind, ..)| kind == "unknown"));
+
+    // The thick oxide covers only the native row
+    let shapes = startup.lib.flatten("startup");
+    let hvi: Vec<&Rect> = shapes.iter().filter(|(l, _)| *l == Layer::Hvi).map(|(_, r)| r).collect();
+    for (layer, diff) in &shapes {
+        if *layer == Layer::Diff && hvi.iter().any(|h| h.overlaps(diff)) {
+            assert_eq!(diff.height(), 500, "thin-oxide diffusion {diff:?} under hvi");
+        }
+    }
+}
+
+#[test]
+fn library_budget_edges() {
+    assert_eq!(LIBRARY_BUDGET, 38_000);
+    assert!(check_library_size(37_999).is_ok());
+    assert!(check_library_size(38_000).is_ok());
+    assert!(check_library_size(38_001).is_err());
+    let size = library_size(&built());
+    println!("library of the amplifier's cells: {size} bytes");
+    assert!(check_library_size(size).is_ok());
+}
+
+#[test]
+fn pair_gds_is_within_its_budget() {
+    let bytes = Views::of(&cell("pair")).gds.len();
+    println!("pair: {bytes} bytes");
+    assert!(bytes <= 9_000);
+}
+
+#[test]
+fn drain_plans_put_odd_counts_at_the_ends() {
+    // One odd device in an odd total takes the left end; the right end is a source
+    let plan = drain_plan(&[(0, 7), (1, 4)]).unwrap();
+    assert_eq!(plan[0], Slot::Drain(0));
+    assert_eq!(plan[plan.len() - 1], Slot::Source);
+    let drains = |d: usize| plan.iter().filter(|s| **s == Slot::Drain(d)).count();
+    assert_eq!((drains(0), drains(1)), (4, 2));
+
+    // Two odd devices take both ends, in the order given
+    for (a, b) in [(0, 1), (1, 0)] {
+        let plan = drain_plan(&[(a, 3), (b, 1)]).unwrap();
+        assert_eq!(plan[0], Slot::Drain(a));
+        assert_eq!(plan[plan.len() - 1], Slot::Drain(b));
+    }
+
+    // Even counts only: sources at both ends
+    let plan = drain_plan(&[(0, 4), (1, 2)]).unwrap();
+    assert_eq!((plan[0], plan[plan.len() - 1]), (Slot::Source, Slot::Source));
+
+    // Three odd devices, or an odd total with none or two, cannot share drains
+    assert!(drain_plan(&[(0, 1), (1, 1), (2, 1)]).is_err());
+    assert!(drain_plan(&[(0, 2), (1, 3), (2, 4), (3, 3), (4, 1)]).is_err());
+    assert!(drain_plan(&[]).is_err());
+}

@@ -11,11 +11,23 @@ Torab is a Rust crate that draws SKY130 layout primitives and builds from them t
 | `nwell_ring` | an n-well guard ring on VDD around a two-finger pfet_01v8_lvt row with dummies | G, D, VDD |
 | `sinks` | the nfet_01v8_lvt folding sinks M13 and M14, interdigitated in one row on alternating drains with a dummy at each end, inside a p-tap ring on VSS | NBIAS, F1, F2, VSS |
 | `load` | the pfet_01v8_lvt load mirror, M17 the diode on N1A and M18 on V1, interdigitated in one row with a dummy at each end, inside an n-well ring on VDD | N1A, V1, VDD |
+| `pmirror` | the pfet_01v8_lvt tail mirror, MBP the diode on PBIAS and M10 on TAIL, interdigitated in two rows with a dummy at each row end, inside an n-well ring on VDD | PBIAS, TAIL, VDD |
+| `nmirror` | the nfet_01v8_lvt mirrors on NBIAS: MBN the diode, MFP on PBIAS and the injection sinks Mxs on XS and Mys on YS, in two rows inside a p-tap ring on VSS | NBIAS, PBIAS, XS, YS, VSS |
+| `reference` | the reference core: MN1, MN2 and MPD on NGATE (MN2's sources on RS, apart from the others by a dummy) in two rows inside a p-tap ring on VSS, and MP1, MP2, MFN and MFC on PGATE in two rows inside an n-well ring on VDD | NGATE, PGATE, KICK, RS, NBIAS, NCAS, VSS, VDD |
+| `startup` | the reference resistor MR and MRC in a p-tap ring, the native nfet_03v3_nvt MSU in a p-tap ring of its own with both dummies shorted, and the pull-up stack MPU1 to MPU3 on one diffusion inside an n-well ring on VDD | VDD, NCAS, RS, KICK, PGATE, NGATE, VSS |
 | `mim_cm` | the Miller capacitor Cm, cap_mim_m3_1 units 0.84 um apart on one met3 bottom plate, their tops joined by via3 on one met4 plate | TOP, BOT |
 | `mim_ca` | the ac coupling capacitor Ca, drawn like `mim_cm` | TOP, BOT |
-| `acbc` | the whole amplifier, schematic only so far: the cells above (the Cm array twice, for Cm and Cx), the bias reference with its start-up leg, and one kit instance for each finger of every other device | VDD, VSS, INP, INN, OUT |
+| `acbc` | the whole amplifier, schematic only so far: the pair, sinks, load and MIM cells (the Cm array twice, for Cm and Cx), and one kit instance for each finger of every other device, the bias devices among them, which the bias cells above draw but the schematic does not place yet | VDD, VSS, INP, INN, OUT |
 
-The sizes of the pair, the mirrors and the MIM arrays come from the sizing record `designs/acbc.toml`; the two ring cells guard a fixed 4/1 um row. A record that names a size the kit has no model for, a length or width off the 5 nm grid, or another kit is refused with the file and field named, and no view is written.
+The sizes of the pair, the mirrors, the bias cells and the MIM arrays come from the sizing record `designs/acbc.toml`; the two ring cells guard a fixed 4/1 um row. The bias cells take their nets from the record too, in upper case, and split each device's fingers over their rows from its finger count, so a new record redraws them. A record that names a size the kit has no model for, a length or width off the 5 nm grid, or another kit is refused with the file and field named, and no view is written.
+
+## Drawing
+
+Every transistor is drawn as rows of fingers on shared diffusion. A row is two arrays: one of the strip cell of its finger width (diffusion with its contact column, li1 and met1) and one of the gate cell of its finger size (the gate's diffusion, poly with its head and the gate contact). Rows of one size in any cell place the same gate cell, and its name gives the size (`pl5580x4000` is a pfet_01v8_lvt finger of 5.58/4 um). The jumpers from strips and gates to the met2 buses are small cells drawn from the top of the diffusion, one for each bus, so every row of the library shares them and places each as arrays over the positions where it repeats. Implants cover each ring's rows as one rectangle, and a ring is two arrays of one tap tile. Shared cells have short names (`ct`, `v1`, `js2`, `jg0`, `ptap`), because the GDS repeats a name in every reference.
+
+A ring holds one row, or two with the second mirrored below the first on a shared rail and its buses strapped to the first row's on the left. A cell stacks its rings bottom up, runs every bus out to the right edge, joins the buses of one net in different rings with a met3 riser and gives each net one met2 pin. Dummies tie their gate to their outer strip, which is on the rail, so a dummy beside a drain is a device that is off and appears in the schematic. A dummy with both strips on its gate's net is shorted. It is listed too, so that its junctions are simulated, and LVS drops it. The native device's dummies take the net of their inner strip, because a native nfet conducts at a gate-source voltage of zero.
+
+`make` prints the size of every view and the size of one GDS file that holds every cell the amplifier places, each shared cell once. The build fails when that file would exceed 38,000 bytes or any view 51,200 bytes.
 
 ## Sizing
 
@@ -42,7 +54,7 @@ and run the tests, the layout check and the sign-off:
 
 `make check-layout` runs the project's own layout check alone (note "Layout check" in `checks/`): every guard ring is one closed ring on its net around its devices, every device row ends in a dummy at both sides, the LEF pins of every cell are its pin labels, each on its LEF pin, and every other label is a probe label listed for the cell and lying on metal. It fails when a cell fails or when it can't run.
 
-`make check-junctions` compares the drain and source junctions of every primitive with transistors (ptap_ring, nwell_ring, pair, sinks and load) with the layout. Every generated transistor line carries ad, as, pd and ps in um2 and um, computed from the diffusion strips that the layout draws, an inner strip shared by two fingers counted half to each. The target extracts each cell with `signoff extract` and runs `torab junctions` on the fresh schematic and the extracted netlist, which prints the summed area and perimeter of every net on both sides. Magic may swap the drain and source of a finger, so only the sums on each net are compared. It fails when a net differs by more than 5 percent, when a net has junctions on one side only, or when a netlist is missing or holds a line that it can't read.
+`make check-junctions` compares the drain and source junctions of every cell with transistors (ptap_ring, nwell_ring, pair, sinks, load, pmirror, nmirror, reference and startup) with the layout. Every generated transistor line carries ad, as, pd and ps in um2 and um, computed from the diffusion strips that the layout draws, an inner strip shared by two fingers counted half to each. The target extracts each cell with `signoff extract` and runs `torab junctions` on the fresh schematic and the extracted netlist, which prints the summed area and perimeter of every net on both sides. Magic may swap the drain and source of a finger, so only the sums on each net are compared. A shorted transistor, one with drain and source on one net, is left out on both sides and counted in the report, because Magic gives it the whole diffusion of its node, which the node's other devices report again. It fails when a net differs by more than 5 percent, when a net has junctions on one side only, or when a netlist is missing or holds a line that it can't read.
 
 `make` sizes the amplifier (`make record`) and then writes `build/cells/NAME.spice`, `build/lef/NAME.lef` and `build/gds/NAME.gds`, and the generated benches under `build/benches/`. The SPICE and LEF views and the generated benches are committed under `cells/`, `lef/` and `benches/`, and sign-off compares them with the fresh build. After a change to the generator or the sizing, run `make commit-views` and `make op-table`, and commit the result with the record. GDS files are never committed.
 
