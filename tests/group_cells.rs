@@ -32,16 +32,19 @@ fn intersection(a: &Rect, b: &Rect) -> Option<Rect> {
 
 /// Type, finger width and length of every gate of a layout, read from the layers over it.
 fn gates(cell: &Built) -> BTreeMap<(String, i64, i64), usize> {
-    let shapes = cell.lib.flatten(&cell.top);
+    gates_of(&cell.lib.flatten(&cell.top))
+}
+
+fn gates_of(shapes: &[(Layer, Rect)]) -> BTreeMap<(String, i64, i64), usize> {
     let covered = |layer: Layer, gate: &Rect| {
         shapes.iter().any(|(l, r)| *l == layer && r.x0 <= gate.x0 && r.y0 <= gate.y0 && gate.x1 <= r.x1 && gate.y1 <= r.y1)
     };
     let mut found = BTreeMap::new();
-    for (layer, poly) in &shapes {
+    for (layer, poly) in shapes {
         if *layer != Layer::Poly {
             continue;
         }
-        for (other, diff) in &shapes {
+        for (other, diff) in shapes {
             let Some(gate) = (*other == Layer::Diff).then(|| intersection(poly, diff)).flatten() else { continue };
             let kind = match (covered(Layer::Psdm, &gate), covered(Layer::Nsdm, &gate), covered(Layer::Hvi, &gate)) {
                 (true, false, false) if covered(Layer::Nwell, &gate) && covered(Layer::Lvtn, &gate) => "pfet_01v8_lvt",
@@ -155,10 +158,71 @@ fn one_jumper_cell_serves_every_repeat() {
     assert_eq!(elements("jg0"), m11);
 }
 
+/// Every rectangle and path of a GDS file's top cell, references and arrays expanded.
+fn read_back(bytes: Vec<u8>, top: &str) -> Vec<(Layer, Rect)> {
+    let gds = GdsLibrary::from_bytes(bytes).unwrap();
+    let layers: Vec<Layer> = [
+        Layer::Nwell, Layer::Diff, Layer::Tap, Layer::Poly, Layer::Npc, Layer::Nsdm, Layer::Psdm, Layer::Lvtn,
+        Layer::Hvi, Layer::Lvid, Layer::Licon, Layer::Li, Layer::Mcon, Layer::Met1, Layer::Via1, Layer::Met2,
+    ]
+    .to_vec();
+    let mut out = Vec::new();
+    let mut stack = vec![(top.to_string(), 0i64, 0i64, false)];
+    while let Some((name, dx, dy, flip)) = stack.pop() {
+        let place = |x: i64, y: i64| (dx + x, dy + if flip { -y } else { y });
+        let cell = gds.structs.iter().find(|s| s.name == name).unwrap_or_else(|| panic!("{name} is not in the file"));
+        for elem in &cell.elems {
+            match elem {
+                GdsElement::GdsBoundary(b) => {
+                    let Some(layer) = layers.iter().find(|l| l.gds() == (b.layer, b.datatype)) else { continue };
+                    let xs: Vec<i64> = b.xy.iter().map(|p| p.x as i64).collect();
+                    let ys: Vec<i64> = b.xy.iter().map(|p| p.y as i64).collect();
+                    let (x0, y0) = place(*xs.iter().min().unwrap(), *ys.iter().min().unwrap());
+                    let (x1, y1) = place(*xs.iter().max().unwrap(), *ys.iter().max().unwrap());
+                    out.push((*layer, Rect::new(x0, y0, x1, y1)));
+                }
+                GdsElement::GdsPath(p) => {
+                    let Some(layer) = layers.iter().find(|l| l.gds() == (p.layer, p.datatype)) else { continue };
+                    let half = p.width.unwrap() as i64 / 2;
+                    let (a, b) = (&p.xy[0], &p.xy[1]);
+                    let (ax, ay, bx, by) = (a.x as i64, a.y as i64, b.x as i64, b.y as i64);
+                    let r = if ay == by { (ax.min(bx), ay - half, ax.max(bx), ay + half) } else { (ax - half, ay.min(by), ax + half, ay.max(by)) };
+                    let (x0, y0) = place(r.0, r.1);
+                    let (x1, y1) = place(r.2, r.3);
+                    out.push((*layer, Rect::new(x0, y0, x1, y1)));
+                }
+                GdsElement::GdsStructRef(r) => {
+                    let (x, y) = place(r.xy.x as i64, r.xy.y as i64);
+                    let reflected = r.strans.as_ref().is_some_and(|t| t.reflected);
+                    stack.push((r.name.clone(), x, y, flip != reflected));
+                }
+                GdsElement::GdsArrayRef(r) => {
+                    let (cols, rows) = (r.cols as i64, r.rows as i64);
+                    let step_x = ((r.xy[1].x - r.xy[0].x) as i64 / cols, (r.xy[1].y - r.xy[0].y) as i64 / cols);
+                    let step_y = ((r.xy[2].x - r.xy[0].x) as i64 / rows, (r.xy[2].y - r.xy[0].y) as i64 / rows);
+                    let reflected = r.strans.as_ref().is_some_and(|t| t.reflected);
+                    for row in 0..rows {
+                        for col in 0..cols {
+                            let x = r.xy[0].x as i64 + col * step_x.0 + row * step_y.0;
+                            let y = r.xy[0].y as i64 + col * step_x.1 + row * step_y.1;
+                            let (x, y) = place(x, y);
+                            stack.push((r.name.clone(), x, y, flip != reflected));
+                        }
+                    }
+                }
+                _ => {}
+            }
+        }
+    }
+    out
+}
+
 #[test]
 fn native_device_is_read_back_as_nfet_03v3_nvt() {
     let startup = cell("startup");
-    let in_layout = gates(&startup);
+    let shapes = read_back(Views::of(&startup).gds, "startup");
+    let in_layout = gates_of(&shapes);
+    assert_eq!(in_layout, gates(&startup), "the GDS file and the drawing disagree");
     let native: usize = in_layout.iter().filter(|((kind, ..), _)| kind == "nfet_03v3_nvt").map(|(_, n)| n).sum();
     println!("startup: {in_layout:?}");
     assert_eq!(in_layout.get(&("nfet_03v3_nvt".to_string(), 500, 800)), Some(&3), "MSU and its two dummies");
@@ -166,7 +230,6 @@ fn native_device_is_read_back_as_nfet_03v3_nvt() {
     assert!(!in_layout.keys().any(|(kind, ..)| kind == "unknown"));
 
     // The thick oxide covers only the native row
-    let shapes = startup.lib.flatten("startup");
     let hvi: Vec<&Rect> = shapes.iter().filter(|(l, _)| *l == Layer::Hvi).map(|(_, r)| r).collect();
     for (layer, diff) in &shapes {
         if *layer == Layer::Diff && hvi.iter().any(|h| h.overlaps(diff)) {
