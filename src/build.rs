@@ -127,6 +127,9 @@ pub struct Output {
 pub fn build(record_path: &Path, out: &Path) -> Result<Output, String> {
     let record = Record::read(record_path).map_err(|e| e.to_string())?;
     let built = all_cells(&record)?;
+    for cell in &built {
+        crate::thick_oxide::check(&cell.lib, &cell.top)?;
+    }
     let views: Vec<Views> = built.iter().map(Views::of).collect();
     let library_bytes = library_size(&built);
     let mut schematics: Vec<(String, Vec<u8>)> = schematic_cells(&record)?

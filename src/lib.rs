@@ -8,4 +8,5 @@ pub mod geometry;
 pub mod junctions;
 pub mod pdk;
 pub mod sizing;
+pub mod thick_oxide;
 pub mod views;

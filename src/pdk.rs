@@ -106,12 +106,16 @@ impl Layer {
 /// Design-rule values in nanometres, named after the kit's periphery rules.
 pub mod rule {
     pub const DIFFTAP_10: i64 = 180;
-    pub const POLY_7: i64 = 130;
-    pub const POLY_8: i64 = 250;
+    pub const POLY_7: i64 = 250;
+    pub const POLY_8: i64 = 130;
     pub const NSDM_PSDM_5A: i64 = 125;
     pub const LVTN_9: i64 = 180;
     pub const HVI_DIFF: i64 = 185;
     pub const LVID_GATE: i64 = 100;
+    pub const HVDIFFTAP_22: i64 = 180;
+    pub const HVDIFFTAP_23: i64 = 180;
+    pub const LVTN_4B: i64 = 180;
+    pub const HVPOLY_13: i64 = 500;
     pub const LICON_1: i64 = 170;
     pub const LICON_5C: i64 = 60;
     pub const LICON_7: i64 = 120;

@@ -168,10 +168,13 @@ pub fn group(name: &str, about: &str, ports: &[&str], sections: &[Section]) -> R
 
         // Cover the rows' diffusion with one set of implants
         let mut diffusion = Rect::new(0, 0, first.length(), first.finger_width());
+        let mut poly = first.poly();
         if let Some(second) = section.rows.get(1) {
-            diffusion = diffusion.union(&Transform::mirrored(0, mirror_y).apply(&Rect::new(0, 0, second.length(), second.finger_width())));
+            let mirror = Transform::mirrored(0, mirror_y);
+            diffusion = diffusion.union(&mirror.apply(&Rect::new(0, 0, second.length(), second.finger_width())));
+            poly = poly.union(&mirror.apply(&second.poly()));
         }
-        for (layer, rect) in implants(first.device.kind, diffusion) {
+        for (layer, rect) in implants(first.device.kind, diffusion, poly) {
             cell.add(layer, at.apply(&rect));
         }
 

@@ -28,7 +28,7 @@ const HEAD_TOP: i64 = 500;
 const NPC_MARGIN: i64 = 100;
 
 // Check the fixed dimensions against the rules they must keep
-const _: () = assert!(STRIP >= rule::POLY_8);
+const _: () = assert!(STRIP >= rule::POLY_7);
 const _: () = assert!(HEAD_CONTACT_Y - rule::LICON_1 / 2 >= rule::LICON_14);
 
 /// One device of a row and the nets of its drain, gate and source.
@@ -310,6 +310,11 @@ impl RowSpec {
         SOURCE_BUS_Y - BUS / 2
     }
 
+    /// Bounding box of the row's poly: the gates with their end caps and heads.
+    pub fn poly(&self) -> Rect {
+        Rect::new(STRIP, -rule::POLY_8, self.length() - STRIP, self.finger_width() + HEAD_TOP)
+    }
+
     fn bus(&self, net: &str) -> Option<usize> {
         self.buses.iter().position(|b| b == net)
     }
@@ -495,9 +500,9 @@ fn add_unit_cells(lib: &mut Library, device: &Device) -> (String, String) {
         let head = l.max(rule::LICON_1 + 2 * rule::LICON_8);
         gate.add(Layer::Diff, Rect::new(0, 0, l, w));
         if head == l {
-            gate.add(Layer::Poly, Rect::new(0, -rule::POLY_7, l, w + HEAD_TOP));
+            gate.add(Layer::Poly, Rect::new(0, -rule::POLY_8, l, w + HEAD_TOP));
         } else {
-            gate.add(Layer::Poly, Rect::new(0, -rule::POLY_7, l, w));
+            gate.add(Layer::Poly, Rect::new(0, -rule::POLY_8, l, w));
             gate.add(Layer::Poly, Rect::new((l - head) / 2, w, (l - head) / 2 + head, w + HEAD_TOP));
         }
         gate.place(Instance::single(GATE_CONTACT, Transform::shift(l / 2, w + HEAD_CONTACT_Y)));
@@ -509,13 +514,13 @@ fn add_unit_cells(lib: &mut Library, device: &Device) -> (String, String) {
     (gate_name, strip_name)
 }
 
-/// Layers that cover the diffusion of a section of rows: implant and threshold adjust, and
-/// for a native device the thick oxide.
-pub fn implants(kind: DeviceKind, diffusion: Rect) -> Vec<(Layer, Rect)> {
+/// Layers that cover the diffusion and poly of a section of rows: implant and threshold
+/// adjust, and for a native device the thick oxide, which must hold the gate heads too.
+pub fn implants(kind: DeviceKind, diffusion: Rect, poly: Rect) -> Vec<(Layer, Rect)> {
     let implant = if kind.is_pmos() { Layer::Psdm } else { Layer::Nsdm };
     let mut out = vec![(implant, diffusion.grow(rule::NSDM_PSDM_5A)), (Layer::Lvtn, diffusion.grow(rule::LVTN_9))];
     if kind == DeviceKind::Nfet03v3Nvt {
-        out.push((Layer::Hvi, diffusion.grow(rule::HVI_DIFF)));
+        out.push((Layer::Hvi, diffusion.grow(rule::HVI_DIFF).union(&poly)));
     }
     out
 }

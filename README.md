@@ -27,7 +27,7 @@ Every transistor is drawn as rows of fingers on shared diffusion. A row is two a
 
 A ring holds one row, or two with the second mirrored below the first on a shared rail and its buses strapped to the first row's on the left. A cell stacks its rings bottom up, runs every bus out to the right edge, joins the buses of one net in different rings with a met3 riser and gives each net one met2 pin. Dummies tie their gate to their outer strip, which is on the rail, so a dummy beside a drain is a device that is off and appears in the schematic. A dummy with both strips on its gate's net is shorted. It is listed too, so that its junctions are simulated, and LVS drops it. The native device's dummies take the net of their inner strip, because a native nfet conducts at a gate-source voltage of zero.
 
-`make` prints the size of every view and the size of one GDS file that holds every cell the amplifier places, each shared cell once. The build fails when that file would exceed 38,000 bytes or any view 51,200 bytes.
+`make` prints the size of every view and the size of one GDS file that holds every cell the amplifier places, each shared cell once. The build fails when that file would exceed 38,000 bytes or any view 51,200 bytes, and when a native device breaks one of the thick-oxide rules that the sign-off DRC does not run (`torab::thick_oxide`). The note "Layout of the group cells" gives every cell's area and GDS size and the native device's layers and rules.
 
 ## Sizing
 
