@@ -3,15 +3,6 @@
 use crate::geometry::{Library, Rect};
 use crate::pdk::{rule, Layer};
 
-fn inside(inner: &Rect, outer: &Rect) -> bool {
-    outer.x0 <= inner.x0 && outer.y0 <= inner.y0 && inner.x1 <= outer.x1 && inner.y1 <= outer.y1
-}
-
-fn intersection(a: &Rect, b: &Rect) -> Option<Rect> {
-    let r = Rect { x0: a.x0.max(b.x0), y0: a.y0.max(b.y0), x1: a.x1.min(b.x1), y1: a.y1.min(b.y1) };
-    (r.x0 < r.x1 && r.y0 < r.y1).then_some(r)
-}
-
 /// Smallest distance between two rectangles, corner to corner where they lie diagonally.
 fn distance(a: &Rect, b: &Rect) -> f64 {
     let gx = (b.x0 - a.x1).max(a.x0 - b.x1).max(0) as f64;
@@ -34,7 +25,7 @@ pub fn violations(shapes: &[(Layer, Rect)]) -> Vec<String> {
     let (hvi, lvtn, lvid) = (of(Layer::Hvi), of(Layer::Lvtn), of(Layer::Lvid));
     let (psdm, nwell, poly) = (of(Layer::Psdm), of(Layer::Nwell), of(Layer::Poly));
     let thick = |r: &Rect| hvi.iter().any(|h| h.overlaps(r));
-    let covered = |r: &Rect, by: &[Rect]| by.iter().any(|c| inside(r, c));
+    let covered = |r: &Rect, by: &[Rect]| by.iter().any(|c| c.contains(r));
     let mut found = Vec::new();
 
     // Diffusion and tap: inside the thick oxide with its enclosure, or clear of it
@@ -65,7 +56,7 @@ pub fn violations(shapes: &[(Layer, Rect)]) -> Vec<String> {
     // Thick gates: their length, threshold adjust, native marker, and no p implant or n-well
     for p in &poly {
         for d in of(Layer::Diff).iter() {
-            let Some(gate) = intersection(p, d) else { continue };
+            let Some(gate) = p.intersection(d) else { continue };
             if !thick(&gate) {
                 continue;
             }

@@ -25,11 +25,6 @@ fn cell(name: &str) -> Built {
     built().into_iter().find(|c| c.top == name).unwrap()
 }
 
-fn intersection(a: &Rect, b: &Rect) -> Option<Rect> {
-    let r = Rect { x0: a.x0.max(b.x0), y0: a.y0.max(b.y0), x1: a.x1.min(b.x1), y1: a.y1.min(b.y1) };
-    (r.x0 < r.x1 && r.y0 < r.y1).then_some(r)
-}
-
 /// Type, finger width and length of every gate of a layout, read from the layers over it.
 fn gates(cell: &Built) -> BTreeMap<(String, i64, i64), usize> {
     gates_of(&cell.lib.flatten(&cell.top))
@@ -37,7 +32,7 @@ fn gates(cell: &Built) -> BTreeMap<(String, i64, i64), usize> {
 
 fn gates_of(shapes: &[(Layer, Rect)]) -> BTreeMap<(String, i64, i64), usize> {
     let covered = |layer: Layer, gate: &Rect| {
-        shapes.iter().any(|(l, r)| *l == layer && r.x0 <= gate.x0 && r.y0 <= gate.y0 && gate.x1 <= r.x1 && gate.y1 <= r.y1)
+        shapes.iter().any(|(l, r)| *l == layer && r.contains(gate))
     };
     let mut found = BTreeMap::new();
     for (layer, poly) in shapes {
@@ -45,7 +40,7 @@ fn gates_of(shapes: &[(Layer, Rect)]) -> BTreeMap<(String, i64, i64), usize> {
             continue;
         }
         for (other, diff) in shapes {
-            let Some(gate) = (*other == Layer::Diff).then(|| intersection(poly, diff)).flatten() else { continue };
+            let Some(gate) = (*other == Layer::Diff).then(|| poly.intersection(diff)).flatten() else { continue };
             let kind = match (covered(Layer::Psdm, &gate), covered(Layer::Nsdm, &gate), covered(Layer::Hvi, &gate)) {
                 (true, false, false) if covered(Layer::Nwell, &gate) && covered(Layer::Lvtn, &gate) => "pfet_01v8_lvt",
                 (false, true, false) if covered(Layer::Lvtn, &gate) && !covered(Layer::Lvid, &gate) => "nfet_01v8_lvt",

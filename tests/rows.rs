@@ -63,6 +63,8 @@ fn plans_that_cannot_share_strips_are_refused() {
     assert!(planned(&[Slot::Gap, Slot::Drain(0), Slot::Source]).is_err());
     assert!(planned(&[Slot::Drain(0), Slot::Source, Slot::Gap]).is_err());
     assert!(planned(&[]).is_err());
+    let unknown = planned(&[Slot::Drain(0), Slot::Source, Slot::Drain(2)]).unwrap_err();
+    assert!(unknown.contains("names device 2"), "{unknown}");
 
     // A gate net without a bus
     let short: Vec<String> = ["GA", "DA", "DB"].iter().map(|s| s.to_string()).collect();

@@ -2,7 +2,7 @@
 
 use crate::cells::group::{group, Section};
 use crate::cells::ring::Tap;
-use crate::cells::row::{EndTie, Finger, RowDevice, RowSpec, Slot};
+use crate::cells::row::{buses_of, EndTie, Finger, RowDevice, RowSpec, Slot};
 use crate::cells::Built;
 use crate::pdk::Device;
 use crate::sizing::Record;
@@ -84,14 +84,8 @@ fn section(record: &Record, prefix: &str, names: &[&str], rows: usize, tap: Tap,
     }
     let rail = first.body.clone();
 
-    // Buses: gates, drains, then sources off the rail
-    let mut buses: Vec<String> = Vec::new();
-    let nets = members.iter().map(|m| &m.row.gate).chain(members.iter().map(|m| &m.row.drain));
-    for net in nets.chain(members.iter().map(|m| &m.row.source)) {
-        if *net != rail && !buses.contains(net) {
-            buses.push(net.clone());
-        }
-    }
+    let devices: Vec<RowDevice> = members.iter().map(|m| m.row.clone()).collect();
+    let buses = buses_of(&devices, &rail);
 
     // Split the fingers over the rows, an odd count giving its extra finger to each row in turn
     if !(1..=2).contains(&rows) {
@@ -117,7 +111,6 @@ fn section(record: &Record, prefix: &str, names: &[&str], rows: usize, tap: Tap,
             sources.push(&m.row.source);
         }
     }
-    let devices: Vec<RowDevice> = members.iter().map(|m| m.row.clone()).collect();
     let mut specs = Vec::new();
     for (r, share) in shares.iter().enumerate() {
         let mut plan = Vec::new();

@@ -2,7 +2,7 @@
 
 use crate::cells::ring::{add_tiles, draw_ring, RingSpec, Tap, RING_MARGIN, RING_WIDTH};
 use crate::cells::row::{draw_row, implants, Counters, RowSpec, BUS, SOURCE_BUS_Y};
-use crate::cells::{add_via_cells, move_to_origin, Built, BUS_HEIGHT, PIN_LENGTH, VIA1, VIA2};
+use crate::cells::{add_via_cells, move_to_origin, Built, PIN_LENGTH, VIA1, VIA2};
 use crate::geometry::{Cell, Instance, Library, Rect, Transform};
 use crate::pdk::Layer;
 use crate::views::spice::Circuit;
@@ -45,10 +45,12 @@ impl Frame {
     }
 }
 
-/// A bus of one net that leaves its section to the right, at a height of the whole cell.
+/// A bus of one net that leaves its section to the right, at a height of the whole cell. The
+/// first bus of each net runs on to the net's pin, the others end at its riser.
 struct Exit {
     net: String,
     y: i64,
+    pinned: bool,
 }
 
 fn check_section(name: &str, index: usize, section: &Section) -> Result<(), String> {
@@ -105,9 +107,10 @@ pub fn group(name: &str, about: &str, ports: &[&str], sections: &[Section]) -> R
     let mut exits: Vec<Exit> = Vec::new();
     for (section, frame) in sections.iter().zip(&frames) {
         let first = &section.rows[0];
-        exits.push(Exit { net: first.rail.clone(), y: SOURCE_BUS_Y + frame.dy });
-        for (k, net) in first.buses.iter().enumerate() {
-            exits.push(Exit { net: net.clone(), y: first.bus_y(k) + frame.dy });
+        let lines = std::iter::once((&first.rail, SOURCE_BUS_Y)).chain(first.buses.iter().enumerate().map(|(k, n)| (n, first.bus_y(k))));
+        for (net, y) in lines {
+            let pinned = !exits.iter().any(|e| &e.net == net);
+            exits.push(Exit { net: net.clone(), y: y + frame.dy, pinned });
         }
     }
     let mut shared: Vec<String> = Vec::new();
@@ -131,7 +134,7 @@ pub fn group(name: &str, about: &str, ports: &[&str], sections: &[Section]) -> R
     let mut circuit = Circuit::new(name, about, ports);
     let mut counters = Counters::default();
     let mut cell = Cell::new(name);
-    let mut pinned: Vec<String> = Vec::new();
+    let mut leaving = exits.iter();
     for (section, frame) in sections.iter().zip(&frames) {
         let first = &section.rows[0];
         let dy = frame.dy;
@@ -139,13 +142,10 @@ pub fn group(name: &str, about: &str, ports: &[&str], sections: &[Section]) -> R
 
         // Run the first row's rail and buses out to their riser or pin, the second row's to the straps
         let mut spans = Vec::new();
-        for (k, net) in std::iter::once(&first.rail).chain(first.buses.iter()).enumerate() {
-            let to = if pinned.contains(net) { riser_x(net) + RISER_WIDTH / 2 } else { edge };
+        for (k, exit) in leaving.by_ref().take(1 + first.buses.len()).enumerate() {
+            let to = if exit.pinned { edge } else { riser_x(&exit.net) + RISER_WIDTH / 2 };
             let from = if k == 0 && first.rail == section.net { frame.ring.outer().x0 } else { frame.left };
             spans.push(Some((from, to)));
-            if !pinned.contains(net) {
-                pinned.push(net.clone());
-            }
         }
         draw_row(&mut lib, &mut cell, first, at, &spans, &mut circuit, &mut counters);
         if let Some(second) = section.rows.get(1) {
@@ -191,13 +191,13 @@ pub fn group(name: &str, about: &str, ports: &[&str], sections: &[Section]) -> R
     }
 
     // Join the buses of each shared net with a riser, and pin every net once
-    let half = BUS_HEIGHT / 2;
+    let half = BUS / 2;
     let mut pins: Vec<String> = Vec::new();
     for exit in &exits {
         if shared.contains(&exit.net) {
             cell.place(Instance::single(VIA2, Transform::shift(riser_x(&exit.net), exit.y)));
         }
-        if !pins.contains(&exit.net) {
+        if exit.pinned {
             cell.pin(&exit.net, Layer::Met2, Rect::new(pin_start, exit.y - half, edge, exit.y + half));
             pins.push(exit.net.clone());
         }

@@ -2,7 +2,7 @@
 
 use crate::cells::group::{group, Section};
 use crate::cells::ring::Tap;
-use crate::cells::row::{EndTie, RowDevice, RowSpec, Slot};
+use crate::cells::row::{buses_of, EndTie, RowDevice, RowSpec, Slot};
 use crate::cells::Built;
 use crate::pdk::Device;
 
@@ -50,17 +50,11 @@ pub fn mirror(name: &str, a: &Side, b: &Side, source: &str, tap: Tap, about: &st
     }
     plan.extend([Slot::Source, Slot::Drain(pattern[pattern.len() - 1])]);
 
-    // Buses: the gate nets, then the drain nets, each once
-    let mut buses: Vec<String> = Vec::new();
-    for net in [&a.gate, &b.gate, &a.drain, &b.drain] {
-        if !buses.contains(net) {
-            buses.push(net.clone());
-        }
-    }
     let devices = vec![
         RowDevice::new(&a.name, &a.drain, &a.gate, source),
         RowDevice::new(&b.name, &b.drain, &b.gate, source),
     ];
+    let buses = buses_of(&devices, source);
     let row = RowSpec::planned(&format!("{name}_row"), a.device, devices, &plan, source, source, &buses, EndTie::Rail)?;
     let mut ports: Vec<&str> = buses.iter().map(String::as_str).collect();
     ports.push(source);

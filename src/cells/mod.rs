@@ -60,28 +60,17 @@ pub fn contact_count(length: i64, margin: i64) -> i64 {
     }
 }
 
-/// Places a vertical column of licon and mcon pairs centred on a span of y.
-pub fn contact_column(cell: &mut Cell, x: i64, y0: i64, y1: i64, margin: i64) -> i64 {
+/// Places a vertical column of licon and mcon pairs centred on a span of y, and returns the
+/// centres of its first and last contact.
+pub fn contact_column(cell: &mut Cell, x: i64, y0: i64, y1: i64, margin: i64) -> (i64, i64) {
     let count = contact_count(y1 - y0, margin);
     assert!(count > 0, "{}: no room for a contact between {y0} and {y1}", cell.name);
     let span = (count - 1) * CONTACT_PITCH;
     let first = snap((y0 + y1 - span) / 2);
     cell.place(Instance::array(LICON_MCON, Transform::shift(x, first), 1, count, 0, CONTACT_PITCH));
-    count
+    (first, first + span)
 }
 
-/// Places a horizontal row of licon and mcon pairs centred on a span of x.
-pub fn contact_row(cell: &mut Cell, y: i64, x0: i64, x1: i64, margin: i64) -> i64 {
-    let count = contact_count(x1 - x0, margin);
-    assert!(count > 0, "{}: no room for a contact between {x0} and {x1}", cell.name);
-    let span = (count - 1) * CONTACT_PITCH;
-    let first = snap((x0 + x1 - span) / 2);
-    cell.place(Instance::array(LICON_MCON, Transform::shift(first, y), count, 1, CONTACT_PITCH, 0));
-    count
-}
-
-/// Height of every met2 bus and pin.
-pub const BUS_HEIGHT: i64 = 400;
 /// Length of a pin stub beyond the outermost ring.
 pub const PIN_LENGTH: i64 = 800;
 

@@ -2,14 +2,11 @@
 
 use crate::cells::group::{group, Section};
 use crate::cells::ring::Tap;
-use crate::cells::row::{EndTie, RowDevice, RowSpec, Slot};
+use crate::cells::row::{buses_of, EndTie, RowDevice, RowSpec, Slot};
 use crate::cells::Built;
 use crate::pdk::Device;
 
 pub const PORTS: [&str; 6] = ["INN", "INP", "F1", "F2", "TAIL", "VSS"];
-
-// Bus order above each row
-const BUS_NETS: [&str; 4] = ["INN", "INP", "F1", "F2"];
 
 /// The pair M11 (gate INN, drain F1) and M12 (gate INP, drain F2) in two rows, ABBA over
 /// BAAB, with one dummy at each end of each row, inside an n-well ring on TAIL and a
@@ -31,7 +28,7 @@ pub fn pair(m11: &Device, m12: &Device) -> Result<Built, String> {
 
     // Rows: drains alternate A, B, A from the left on top and B, A, B below
     let devices = vec![RowDevice::new("M11", "F1", "INN", "TAIL"), RowDevice::new("M12", "F2", "INP", "TAIL")];
-    let buses: Vec<String> = BUS_NETS.iter().map(|s| s.to_string()).collect();
+    let buses = buses_of(&devices, "TAIL");
     let plan = |first: usize| -> Vec<Slot> {
         let mut plan = Vec::new();
         for k in 0..=per_row {

@@ -1,7 +1,7 @@
 // Guard rings
 
 use crate::cells::group::{group, Section};
-use crate::cells::row::{EndTie, RowDevice, RowSpec, Slot};
+use crate::cells::row::{buses_of, EndTie, RowDevice, RowSpec, Slot};
 use crate::cells::{Built, LICON_MCON};
 use crate::geometry::{Cell, Instance, Library, Rect, Transform};
 use crate::pdk::{rule, Device, DeviceKind, Layer};
@@ -105,7 +105,7 @@ pub fn draw_ring(cell: &mut Cell, spec: &RingSpec, dy: i64) {
 fn guarded_row(name: &str, tap: Tap, net: &str, device: Device, about: &str) -> Built {
     let devices = vec![RowDevice::new("M1", "D", "G", net)];
     let plan = [Slot::Drain(0), Slot::Source, Slot::Drain(0)];
-    let buses = ["G".to_string(), "D".to_string()];
+    let buses = buses_of(&devices, net);
     let row = RowSpec::planned(&format!("{name}_row"), device, devices, &plan, net, net, &buses, EndTie::Rail)
         .expect("guarded row");
     let section = Section { rows: vec![row], tap, net: net.to_string(), guard: None };

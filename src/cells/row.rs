@@ -172,6 +172,20 @@ pub fn finger_cell_name(device: &Device) -> String {
     format!("{kind}{}x{}", device.finger_width(), device.l)
 }
 
+/// Buses of a row of devices: their gate nets, then their drain nets, then their source nets,
+/// each once and none on the rail.
+pub fn buses_of(devices: &[RowDevice], rail: &str) -> Vec<String> {
+    let gates = devices.iter().map(|d| &d.gate);
+    let drains = devices.iter().map(|d| &d.drain);
+    let mut buses: Vec<String> = Vec::new();
+    for net in gates.chain(drains).chain(devices.iter().map(|d| &d.source)) {
+        if net != rail && !buses.contains(net) {
+            buses.push(net.clone());
+        }
+    }
+    buses
+}
+
 impl RowSpec {
     /// A row from a plan of its strips. A finger is placed between every two neighbouring
     /// strips and belongs to the device whose drain is one of them; a source strip takes the
@@ -189,6 +203,9 @@ impl RowSpec {
     ) -> Result<RowSpec, String> {
         if plan.is_empty() || plan[0] == Slot::Gap || plan[plan.len() - 1] == Slot::Gap {
             return Err(format!("{name}: a row plan must start and end with a strip"));
+        }
+        if let Some(Slot::Drain(d)) = plan.iter().find(|s| matches!(s, Slot::Drain(d) if *d >= devices.len())) {
+            return Err(format!("{name}: the plan names device {d}, the row has {}", devices.len()));
         }
 
         // Fingers between neighbouring strips, and dummies in the gaps
@@ -299,7 +316,7 @@ impl RowSpec {
 
     /// Centre line of bus k, in the row's own coordinates.
     pub fn bus_y(&self, k: usize) -> i64 {
-        self.finger_width() + BUS_GAP + BUS / 2 + k as i64 * BUS_PITCH
+        self.finger_width() + bus_above(k)
     }
 
     pub fn top(&self) -> i64 {
@@ -526,14 +543,12 @@ pub fn implants(kind: DeviceKind, diffusion: Rect, poly: Rect) -> Vec<(Layer, Re
 }
 
 fn draw_strip_contacts(cell: &mut Cell, x: i64, w: i64) {
-    let count = contact_column(cell, x, 0, w, rule::LICON_5C.max(rule::LI_5));
+    let (first, last) = contact_column(cell, x, 0, w, rule::LICON_5C.max(rule::LI_5));
 
     // Keep met1.4 around the outer mcons, which a narrow finger brings close to the strip ends
-    let span = (count - 1) * crate::cells::CONTACT_PITCH;
-    let first = crate::cells::snap((w - span) / 2);
     let reach = rule::CT_1 / 2 + rule::MET1_4;
     cell.add(Layer::Li, Rect::new(x - LI_HALF, 85, x + LI_HALF, w - 85));
-    cell.add(Layer::Met1, Rect::new(x - STUB / 2, (first - reach).min(105), x + STUB / 2, (first + span + reach).max(w - 105)));
+    cell.add(Layer::Met1, Rect::new(x - STUB / 2, (first - reach).min(105), x + STUB / 2, (last + reach).max(w - 105)));
 }
 
 /// Splits sorted positions into runs of equal steps, each placed as one array: the longest

@@ -72,9 +72,7 @@ pub fn abstract_of(lib: &Library, top: &str) -> LefLibrary {
             if *shape_layer != layer {
                 continue;
             }
-            let in_pin = cell.pins.iter().any(|p| {
-                p.layer == layer && p.rect.x0 <= rect.x0 && p.rect.y0 <= rect.y0 && p.rect.x1 >= rect.x1 && p.rect.y1 >= rect.y1
-            });
+            let in_pin = cell.pins.iter().any(|p| p.layer == layer && p.rect.contains(rect));
             if !in_pin {
                 covered = Some(covered.map_or(*rect, |c| c.union(rect)));
             }
