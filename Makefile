@@ -121,35 +121,63 @@ define wiring_copy
 	ln -s $(CURDIR)/$(TORAB) build/wiring/$(1)/target/release/torab
 endef
 
+# Copy the project into build/wiring/NAME and put the budget times FACTOR on the copy's schematic
+define wiring_budget_copy
+	$(call wiring_copy,$(1))
+	$(TORAB) wiring-study --wiring $(WIRING) --schematic cells/acbc.spice --scale $(2) --out build/wiring/$(1)/cells/acbc.spice
+endef
+
 # The commit of the schematic that a study copy is made from
 SCHEMATIC_COMMIT = $(shell git log -1 --format=%h -- cells/acbc.spice)$(shell git diff --quiet HEAD -- cells/acbc.spice || echo ' with local changes')
+
+# Factor on the whole budget in the study's sensitivity runs
+WIRING_SCALE := 1.25
+
+# Cores that one signoff sim of the study takes, each running one ngspice job
+WIRING_JOBS := 3
+
+# The cold points of the loop bench, where the gain margin is judged beside 27 C
+WIRING_COLD := --at temp=-40 --at vdd=1.08,1.2
 
 # Run signoff sim in a copy; a missed row (exit 1) is a result of the study, so only a run that
 # could not start stops here, and the report fails on any figure that is missing
 define wiring_sim
-	cd build/wiring/$(1) || exit 1; status=0; signoff sim signoff/acbc.toml $(2) || status=$$?; \
+	cd build/wiring/$(1) || exit 1; status=0; signoff sim -j $(WIRING_JOBS) signoff/acbc.toml $(2) || status=$$?; \
 	if [ $$status -gt 1 ]; then echo "$@: signoff sim $(2) in build/wiring/$(1) exited with $$status" >&2; exit 1; fi
 endef
 
-# Loop rows of the committed schematic with the wiring budget as ideal capacitors, written to
-# studies/wiring/README.md; outside make check, because the copy is never a signed-off cell
+# Loop rows, gain margins, spread, power-up and step of the committed schematic with the wiring
+# budget as ideal capacitors, written to studies/wiring/README.md; outside make check, because
+# the copy is never a signed-off cell. Each run that would overwrite another's values.csv has a
+# copy of its own.
 wiring-study: $(TORAB) $(WIRING)
+	rm -rf build/wiring/mim
 	$(call wiring_copy,plain)
-	$(call wiring_copy,corners)
-	$(call wiring_copy,low)
-	$(TORAB) wiring-study --wiring $(WIRING) --schematic cells/acbc.spice --out build/wiring/corners/cells/acbc.spice
-	$(TORAB) wiring-study --wiring $(WIRING) --schematic cells/acbc.spice --out build/wiring/low/cells/acbc.spice
+	$(call wiring_copy,plain_cold)
+	$(call wiring_budget_copy,corners,1)
+	$(call wiring_budget_copy,cold,1)
+	$(call wiring_budget_copy,low,1)
+	$(call wiring_budget_copy,powerup,1)
+	$(call wiring_budget_copy,step,1)
+	$(call wiring_budget_copy,scaled,$(WIRING_SCALE))
+	$(call wiring_budget_copy,scaled_cold,$(WIRING_SCALE))
 	$(call wiring_sim,plain,loop --schematic --samples 0)
+	$(call wiring_sim,plain_cold,loop --schematic $(WIRING_COLD) --samples 0)
 	$(call wiring_sim,corners,loop --schematic --samples 0)
 	$(call wiring_sim,corners,op --schematic)
+	$(call wiring_sim,cold,loop --schematic $(WIRING_COLD) --samples 0)
 	$(call wiring_sim,low,loop --schematic --corner ss --at vdd=1.08 --samples 40)
-	$(TORAB) wiring-report --wiring $(WIRING) --samples 40 --schematic-commit "$(SCHEMATIC_COMMIT)"
+	$(call wiring_sim,low,op --schematic --corner ss --at vdd=1.08)
+	$(call wiring_sim,powerup,powerup --schematic)
+	$(call wiring_sim,step,step --schematic)
+	$(call wiring_sim,scaled,loop --schematic --samples 0)
+	$(call wiring_sim,scaled_cold,loop --schematic $(WIRING_COLD) --samples 0)
+	$(TORAB) wiring-report --wiring $(WIRING) --samples 40 --scale $(WIRING_SCALE) --schematic-commit "$(SCHEMATIC_COMMIT)"
 
 # Yield and spread of the unity-gain frequency over 300 samples at ss and 1.08 V with the
 # wiring budget, written to studies/wiring/mc300.md
 wiring-mc300: $(TORAB) $(WIRING)
-	$(call wiring_copy,mc300)
-	$(TORAB) wiring-study --wiring $(WIRING) --schematic cells/acbc.spice --out build/wiring/mc300/cells/acbc.spice
+	$(call wiring_budget_copy,mc300,1)
 	$(call wiring_sim,mc300,loop --schematic --corner ss --at vdd=1.08 --samples 300)
 	$(TORAB) wiring-mc300 --vdd 1.08 --samples 300 --schematic-commit "$(SCHEMATIC_COMMIT)"
 

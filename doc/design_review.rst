@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of the amplifier was reviewed once before any design work, by reviewers who worked cases by hand and with small node models and ran no circuit simulation. A second reading of the plan and the specification added two more cases (S1 and S2), and a third and fourth round, worked by hand and on a transistor-level sizing, added S3 to S16. A fifth round on the layout, worked on copies of the schematic, added L1 to L5. Each row below gives the failing case, the change to the plan, and the test or run that must show it. A row whose test or run is not built yet says so, and its item stays in ``signoff/pending``.
+The plan of the amplifier was reviewed once before any design work, by reviewers who worked cases by hand and with small node models and ran no circuit simulation. A second reading of the plan and the specification added two more cases (S1 and S2), and a third and fourth round, worked by hand and on a transistor-level sizing, added S3 to S16. A fifth round on the layout, worked on copies of the schematic, added L1 to L5. W1 and W2 were found by running the study copy of the schematic with the wiring budget, and V1 onwards by one independent review of the sizing that answered them. Each row below gives the failing case, the change to the plan, and the test or run that must show it. A row whose test or run is not built yet says so, and its item stays in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -21,17 +21,17 @@ The plan of the amplifier was reviewed once before any design work, by reviewers
      - serious
      - A five-transistor first stage leaves M12 with vcm + Vsg(pair) + Vsg(Mi) - VDD, which is 0.05 V at ss and 1.2 V and -0.21 V at ss, 125 C and 1.08 V. The first-stage gain falls from about 126 to 4.5.
      - Folded first stage with the pair drains near 0.15 V. The design procedure prints the headroom table at tt, ss and ff for 1.2 V and 1.08 V and refuses a record that leaves a saturated device under 0.1 V.
-     - Built on the schematic. ``make op-table`` runs the operating point of the schematic ``acbc`` at tt, ss and ff, at -40 C, 27 C and 125 C and at 1.08 V and 1.2 V, and fails when a saturated device keeps less than 0.1 V (tests at 0.099 V and 0.100 V). The least margin is 0.117 V (M14 at ff, -40 C, 1.08 V), and the folding nodes sit at 0.162 to 0.251 V over the 18 points (note "Operating point of the ACBC amplifier"). ``torab size`` still refuses a record under 0.1 V in its node model. Not built yet: the crossing runs.
+     - Built on the schematic. ``make op-table`` runs the operating point of the schematic ``acbc`` at tt, ss and ff, at -40 C, 27 C and 125 C and at 1.08 V and 1.2 V, and fails when a saturated device keeps less than 0.1 V (tests at 0.099 V and 0.100 V). The least margin is 0.106 V (Mx at ss, -40 C, 1.08 V), and the folding nodes sit at 0.163 to 0.259 V over the 18 points (note "Operating point of the ACBC amplifier"). ``torab size`` still refuses a record under 0.1 V in its node model. Not built yet: the crossing runs.
    * - R3
      - serious
      - With the gates of Mi and M30 on v1, the n1a pole near 5 MHz and the doublet left uncancelled, the phase margin was about 50 degrees at tt with 12 uA in the output stage and 44 degrees at ss with low MIM capacitance. A2h fell from 8 to 6.3 at a low bias.
      - Output stage at 20 uA, Ma1 in weak inversion with Ma0 beside it so that A2h is a current ratio, and sizing for 60 degrees at tt and 55 degrees at ss and ff from a node model of the whole amplifier.
-     - Partly built. The design procedure adds Cm units until the node model predicts 60 degrees at tt and 55 degrees at ss and ff, with 7 dB of gain margin. On the schematic the loop bench gives 61.4, 66.6 and 54.8 degrees at tt, ss and ff at 27 C and 1.2 V, with 9.4, 10.7 and 7.9 dB of gain margin (note "Loop gain of the ACBC amplifier"), and 40 of the 40 mismatch samples at ss and 1.08 V meet the four rows together. Not built yet: the crossing with ss transistors and low capacitance.
+     - Partly built. The design procedure adds Cm units until the node model predicts 60 degrees at tt and 59 degrees at ss and ff, with 7 dB of gain margin at tt, ss and ff and at -40 C on both supplies. On the schematic the loop bench gives 63.9, 68.7 and 57.9 degrees at tt, ss and ff at 27 C and 1.2 V, with 12.5, 13.6 and 11.2 dB of gain margin (note "Loop gain of the ACBC amplifier"), and 38 of the 40 mismatch samples at ss and 1.08 V meet the four rows together, the row's least. Not built yet: the crossing with ss transistors and low capacitance.
    * - R4
      - serious
      - Without Ca the loop gain crosses 0 dB three times (1.04 MHz at 89 degrees, 4.8 MHz at 51, 5.5 MHz at -27). A margin read at the first crossing passes both the ca_open fault and an amplifier that oscillates. Cutting only one side of Ca leaves a floating plate, and a run that does not converge is no catch.
      - The phase margin is the smallest over every downward 0 dB crossing. The ca_open patch removes the whole Ca array, and R2 stays at 2 MOhm or more.
-     - Partly built. The margin measurement takes the smallest margin over every downward crossing, tested on loops with the worst crossing first and last, directly and through the data files of the loop bench, where an upward crossing between two downward ones is shown not to count. The node model of the committed record without Ca crosses 0 dB twice at tt (0.87 MHz with 77 degrees, 3.9 MHz with -130 degrees), and a test requires the measured margin to be the second. ``torab size`` also steps the closed loop and refuses a record whose ripple grows. Not built yet: the ca_open fault, which comes with the amplifier layout.
+     - Partly built. The margin measurement takes the smallest margin over every downward crossing, tested on loops with the worst crossing first and last, directly and through the data files of the loop bench, where an upward crossing between two downward ones is shown not to count. The node model of the committed record without Ca crosses 0 dB twice at tt (0.83 MHz with 78 degrees, 4.3 MHz with its phase 25 degrees above 0, which counts as -155 degrees), and a test requires the measured margin to be the second. ``torab size`` also steps the closed loop and refuses a record whose ripple grows. Not built yet: the ca_open fault, which comes with the amplifier layout.
    * - R5
      - serious
      - A flat amplifier GDS takes about 80 KB, over the 50 KB limit for one view.
@@ -116,17 +116,17 @@ The plan of the amplifier was reviewed once before any design work, by reviewers
      - serious
      - Mi of 20 um2 at M30's L puts about 600 um2 of gate on v1 and cut the phase margin at ff from 53.4 to 45.2 degrees, while the bias chain dominates the spread of Iq.
      - The 20 um2 rule is withdrawn. M30's gate counts in C1, and the design procedure prints each device's share of the Iq variance at tt.
-     - Partly built. M30's gate is part of C1 in the node model (0.27 pF at tt). The schematic's sensitivities put 57 percent of the variance of Iq on Mi (2.135/1 um), once the reference's pfets were widened eight times for the low-supply row, and Iq is 62.4 uA at ff, -40 C, 1.2 V, over 60 uA, listed as ``torab:crossing:iq_ff_cold``. With M30's gate on v1 the schematic keeps 54.8 degrees at ff, 27 C and 1.2 V on the loop bench. Not built yet: the Iq range of the offset samples and the crossing with ss transistors and low capacitance.
+     - Partly built. M30's gate is part of C1 in the node model (0.27 pF at tt). The schematic's sensitivities put 46 percent of the variance of Iq on Mi (2.135/1 um) and 24 percent on MP2, once the reference's pfets were widened eight times for the low-supply row, and Iq is 60.3 uA at ff, -40 C, 1.2 V, over 60 uA, listed as ``torab:crossing:iq_ff_cold``. With M30's gate on v1 the schematic keeps 57.9 degrees at ff, 27 C and 1.2 V on the loop bench. Not built yet: the Iq range of the offset samples and the crossing with ss transistors and low capacitance.
    * - S12
      - serious
      - After a 1 us ramp, Cx lifts xs, and OUT takes 16.6 to 43.0 us to come within 1 mV.
      - The power-up bench judges a run 100 us or more after each ramp's end.
-     - Built on the schematic. The power-up bench judges each run from 100 us after the end of its ramp, and the datasheet gives the time at which OUT comes within 1 mV of its final value: 13.1 to 28.6 us after a 1 us ramp over the 18 points. Not built yet: the same on the extracted netlist.
+     - Built on the schematic. The power-up bench judges each run from 100 us after the end of its ramp, and the datasheet gives the time at which OUT comes within 1 mV of its final value: 13.9 to 27.8 us after a 1 us ramp over the 18 points. Not built yet: the same on the extracted netlist.
    * - S13
      - minor
      - The offset hand sum left out the square root of 2 for the two devices of each pair.
      - Budget corrected to 2.2 mV.
-     - Built. The design procedure and the operating-point table both multiply the root sum of squares by the square root of 2; a test checks the table's budget against a hand sum of three pairs within 1 percent. The 40 samples at each corner measure 0.78 times the table's budget of 2.10 mV.
+     - Built. The design procedure and the operating-point table both multiply the root sum of squares by the square root of 2; a test checks the table's budget against a hand sum of three pairs within 1 percent. The 40 samples at each corner measure 0.83 to 0.86 times the table's budget of 2.27 mV.
    * - S14
      - minor
      - p_nd2 and rule (26) left out the inverter gain gm(Mi) / gm(Mi0).
@@ -136,17 +136,17 @@ The plan of the amplifier was reviewed once before any design work, by reviewers
      - minor
      - The slew rate of the sizing misses the 0.3 V/us stretch row at ss.
      - The row stays listed with its figure.
-     - Built on the schematic. The rising slew rate is 0.299 V/us at ss with high capacitance, 0.378 at tt and 0.472 at ff, and the falling one 0.320, 0.403 and 0.514 V/us. The stretch row slew_rise stays listed with its figure. After the rising step OUT overshoots by 61 to 82 mV and rings near 2.4 MHz for about 5 us, which is listed as ``torab:miss:step_ringing``; the falling step does not overshoot.
+     - Built on the schematic. The rising slew rate is 0.299 V/us at ss with high capacitance, 0.368 at tt and 0.449 at ff, and the falling one 0.317, 0.402 and 0.506 V/us. The stretch row slew_rise stays listed with its figure. After the rising step OUT overshoots by 58 to 77 mV and rings for about 5 us, which is listed as ``torab:miss:step_ringing``; the falling step does not overshoot.
    * - S16
      - serious
      - At ff and 125 C the pair device and its sink share the tail voltage, and with 10/16 um sinks no cascode bias gives both 0.1 V.
      - Sinks in deeper weak inversion from a bias diode of the same L, ncas from a short diode, Mi at 3/1 um with M30 at 90/1 um, Ma1 at 5/2 um.
-     - Built on the schematic. The sinks run at gm/Id 22 at L = 8 um (8 fingers of 6.54 um each) from a diode of the same finger and length, ncas comes from a 0.42/1.7 um diode, Mi is 2.135/1 um with M30 at 33 such fingers, and Ma1 is 5.39/4 um. On the schematic no saturated device keeps less than 0.117 V at the 18 points (M14 at ff, -40 C, 1.08 V), against 0.103 V predicted by the node model (M13 at ss, -40 C, 1.08 V). Not built yet: ``make crossings``.
+     - Built on the schematic. The sinks run at gm/Id 22 at L = 8 um (8 fingers of 6.54 um each) from a diode of the same finger and length, ncas comes from a 0.42/1.7 um diode, Mi is 2.135/1 um with M30 at 33 such fingers, and Ma1 is one finger of Mi's size. On the schematic no saturated device keeps less than 0.106 V at the 18 points (Mx at ss, -40 C, 1.08 V), against 0.102 V predicted by the node model (M11 at ff, 125 C, 1.2 V). Not built yet: ``make crossings``.
    * - L1
      - serious
      - The schematic gave no transistor its drain and source areas, so no junction capacitance was simulated. On a copy at ff the extracted primitives with their junction areas took the phase margin from 54.8 to 52.2 degrees, a low routing estimate to 51.5 and the undrawn cells' wiring to 49.9, and the low-supply yield at ss and 1.08 V fell to 38 of 40.
      - The crate writes ad, as, pd and ps of every finger from its diffusion strips, and the sizing is closed with the junctions and a per-net wiring budget, for 52 degrees at ff, 40 of 40 samples and a nominal unity-gain frequency of 0.57 MHz at ss and 1.08 V.
-     - Partly built. Every transistor of every generated schematic carries its four values from the strips that the rows draw, and ``make check-junctions`` compares them net by net with ``signoff extract`` on the five primitives with transistors, within 5 percent (every net agrees exactly). ``designs/wiring.toml`` gives 15 nets 1,587 fF in all, and the node model and ``torab size`` read it. The bias resistor is split between VDD and ncas and the record has 17 Cm units (note "Sizing the ACBC amplifier"). On the plain schematic the loop bench gives 61.8, 66.8 and 55.4 degrees at tt, ss and ff, with 0.561 MHz and 40 of 40 samples at ss and 1.08 V. With the budget (study "Wiring budget") it gives 57.7, 64.0 and 49.3 degrees, 0.577 MHz and 40 of 40 samples, and 297 of 300 samples with a sigma of 0.0339 MHz. Not met: 52 degrees at ff with the budget, which 18 units reach (52.4 degrees) at the cost of the low-supply row on the plain schematic (36 of 40). The study copy falls into a limit cycle after a 1 us ramp at 9 of the 18 power-up points (``torab:miss:wiring_limit_cycle``). Not built yet: the row on the extracted netlist.
+     - Partly built. Every transistor of every generated schematic carries its four values from the strips that the rows draw, and ``make check-junctions`` compares them net by net with ``signoff extract`` on the five primitives with transistors, within 5 percent (every net agrees exactly). ``designs/wiring.toml`` gives 15 nets 1,587 fF in all, and the node model and ``torab size`` read it. The bias resistor is split between VDD and ncas and the record has 17 Cm units (note "Sizing the ACBC amplifier"). Since the sizing for the budget (rows W1 and W2), the plain schematic gives 63.9, 68.7 and 57.9 degrees at tt, ss and ff on the loop bench, with 38 of 40 samples at ss and 1.08 V. With the budget (study "Wiring budget") it gives 60.3, 66.0 and 53.0 degrees, 0.566 MHz nominal and 39 of 40 samples at ss and 1.08 V, and 292 of 300 samples with a sigma of 0.0329 MHz. Met: 52 degrees at ff. Not met: 40 of 40 samples and 0.57 MHz with the budget, listed in ``signoff/pending``. Not built yet: the row on the extracted netlist.
    * - L2
      - serious
      - The GDS budget left out the finger cells. Sixteen finger sizes at about 1 KB each, and rows of single jumpers and vias, put the amplifier near 55 KB against 51,200 bytes.
@@ -167,3 +167,13 @@ The plan of the amplifier was reviewed once before any design work, by reviewers
      - Resistance extraction adds run time and nothing measurable at these frequencies.
      - Extraction with "c", and "rc" timed once against it on the loop and power-up benches.
      - Not built yet: it needs the extracted amplifier.
+   * - W1
+     - serious
+     - With the budget the study copy did not start at 9 of the 18 power-up points (every point at -40 C, ss at 27 C on both supplies, ff at 27 C and 1.08 V), and its rising 0.4 V step did not settle at tt, ss or ff. At ss, 27 C and 1.2 V the fast ramp ended in a relaxation cycle at 1.170 MHz, OUT between 0.332 and 0.449 V and the supply current between 26 and 61 uA against 42 uA at rest. The gain margin at rest was 4.5 to 7.1 dB, after the design procedure's goal had been eased to 4 dB. Ma1, the diode on va, carries about a quarter of Ma's current and is cut off for a third of each period. Holding Ma1 at a fifth of its rest current takes the main loop's gain margin from 6.9 to 0.4 dB, drawing 25 uA from OUT halves its phase margin, and with both its unity-gain frequency and its -180 degree point meet near 1.15 MHz. The Miller loop alone stays stable in every state.
+     - The gain-margin goal is 7 dB again, at tt, ss and ff at 27 C and at -40 C on both supplies, in the node model and on the loop bench with the budget. Less capacitance at the two ends of Ca: M3 at 2 fingers of 5.47/0.15 um instead of 4 of 8.965/0.5 um, Ma1 at one finger of 2.135/1 um instead of 5.58/4 um. The load at 13 fingers of 4/2.5 um for the phase margin at ff.
+     - Built on the schematic. ``torab size`` refuses a record whose node model has less than 7 dB at any of the nine points (tests at 6.9 and 7.0 dB, and the least margin picked in either order). The study "Limit cycle after power-up" (``sh studies/limitcycle/run.sh``) shows the cycle and the held-state margins on the sizing of c3f94b2 and on the present one. With the budget (study "Wiring budget") the copy starts at 18 of 18 points, every 0.4 V step settles, and the loop bench gives 7.3 dB or more at the nine points, 6.5 dB with the budget 1.25 times larger. The present sizing still loses its margin with Ma1 held at a tenth of its rest current (-0.9 dB), a state that the power-up run does not reach. The DC loop gain fell from about 114 to 97 to 101 dB and the systematic offset at tt from -0.32 to -0.96 mV. Not built yet: the power_up row on the extracted netlist.
+   * - W2
+     - serious
+     - Between ff at 1.2 V and ss at 1.08 V the unity-gain frequency with the budget moved by 2.056 times (1.187 and 0.577 MHz), so the phase margin at ff (49.3 degrees) and the low-supply yield pulled against each other. The reference branch gives 1.503 of it, the mirror chain to the tail 1.093, the pair's gm/Id 0.930, the MIM corner 1.301 and the loop's shape 1.035. The sigma of the unity-gain frequency over 300 samples at ss and 1.08 V grew from 0.0225 to 0.034 MHz once MRC's gate went to ncas.
+     - Narrow the spread where it arises rather than trade it between the two corners with Cm. Targets with the budget: a factor of 1.75 or less, 52 degrees at ff, 0.57 MHz nominal and 40 of 40 samples at ss and 1.08 V, a sigma of 0.025 MHz or less over 300 samples, and Iq at most 60 uA at tt, ss and ff.
+     - Partly built. The study "Wiring budget" splits the factor into its steps from the op and loop runs and an ac run of Cm at each corner (tests with a hand calculation at one point, and a missing or garbled figure). With the W1 sizing the factor is 2.004, the phase margin at ff 53.0 degrees, Iq 41.1 to 54.8 uA, the nominal unity-gain frequency 0.566 MHz with 39 of 40 samples, and 292 of 300 samples with a sigma of 0.0329 MHz (``make wiring-mc300``). Three attempts on the reference (a resistor on ncas alone, MR's gate on a clamped node, longer mirrors) reached 1.68 to 1.95 but each broke another target (note "Sizing the ACBC amplifier"). Not met: the factor, the sigma, the nominal frequency and the yield with the budget, listed in ``signoff/pending`` with their best figures.

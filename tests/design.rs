@@ -63,8 +63,8 @@ fn node_model_agrees_with_ngspice_at_every_corner() {
 }
 
 // Listed miss: (5) leans on assumptions (2) to (4), which hold only loosely at the record
-// (R2/Ra about 10, Cm/C1 about 12, Ca/C2 about 21), and it reads 2.8 degrees above the exact
-// Fig. 1 circuit, past the 2 degree bound.
+// (R2/Ra about 11, Cm/C1 about 10, Ca/C2 about 27), and it reads 2.7 degrees and 2.4 percent
+// above the exact Fig. 1 circuit, past the 2 degree and 2 percent bounds.
 #[test]
 #[ignore = "listed miss torab:miss:eq5_at_record"]
 fn equation_5_agrees_with_fig1_at_the_record() {
@@ -367,13 +367,9 @@ fn mirrors_whose_ratio_matters_share_one_length() {
 #[test]
 fn record_is_refused_just_past_its_least_gain_margin() {
     let (record, tables, mut targets) = (record(), tables(), targets());
-    let least = ["tt", "ss", "ff"]
-        .iter()
-        .map(|corner| {
-            let condition = targets.condition(corner, 27, targets.supply.vdd).unwrap();
-            OperatingPoint::of(&record, &tables, &condition).unwrap().loop_figures(&wiring()).unwrap().gain_margin_db
-        })
-        .fold(f64::INFINITY, f64::min);
+    let margins = design::gain_margins(&record, &tables, &targets, &wiring()).unwrap();
+    assert_eq!(margins.len(), 9, "tt, ss and ff at 27 C, and at -40 C on both supplies");
+    let least = margins.iter().map(|(_, margin)| *margin).fold(f64::INFINITY, f64::min);
     println!("least gain margin of the record: {least:.3} dB");
 
     targets.goal.gain_margin_db = least;
@@ -410,7 +406,7 @@ fn record_keeps_at_most_twelve_finger_sizes() {
 #[test]
 fn shared_fingers_repeat_their_host() {
     let record = record();
-    for (guest, host) in [("M17", "MBP"), ("M18", "MBP"), ("Ma1", "MBP"), ("Mx", "M15"), ("My", "M15"), ("MN1", "Mi0"), ("MN2", "Mi0"), ("MPD", "Mi0"), ("MRC", "MR")] {
+    for (guest, host) in [("M17", "MP2"), ("M18", "MP2"), ("Ma1", "Mi"), ("Mx", "M15"), ("My", "M15"), ("MN1", "Mi0"), ("MN2", "Mi0"), ("MPD", "Mi0"), ("MRC", "MR")] {
         let (g, h) = (record.device(guest).unwrap(), record.device(host).unwrap());
         println!("{guest} {}/{} nm x {}, {host} {}/{} nm", g.finger_width(), g.l, g.fingers, h.finger_width(), h.l);
         assert_eq!((g.kind, g.finger_width(), g.l), (h.kind, h.finger_width(), h.l), "{guest} is not on {host}'s finger");
@@ -420,13 +416,84 @@ fn shared_fingers_repeat_their_host() {
 #[test]
 fn a_group_on_a_finger_of_another_length_is_refused() {
     let text = std::fs::read_to_string(root().join("designs/targets.toml")).unwrap();
-    let moved = text.replace("load = { l = 4.0, gm_id = 16.0, finger_of = \"MBP\" }", "load = { l = 2.0, gm_id = 16.0, finger_of = \"MBP\" }");
+    let moved = text.replace("load = { l = 2.5, finger_of = \"MP2\"", "load = { l = 2.0, finger_of = \"MP2\"");
     assert_ne!(moved, text);
     let targets = Targets::parse(&moved).unwrap();
     let refusal = design::size(&targets, &tables(), &wiring()).unwrap_err();
     println!("{refusal}");
-    assert!(refusal.contains("M17: the group's L of 2 um is not the L of MBP, 4 um"));
-    let missing = text.replace("finger_of = \"MBP\" }", "finger_of = \"MNONE\" }");
+    assert!(refusal.contains("M17: the group's L of 2 um is not the L of MP2, 2.5 um"), "{refusal}");
+    let missing = text.replace("finger_of = \"MP2\"", "finger_of = \"MNONE\"");
+    assert_ne!(missing, text);
     let refusal = design::size(&Targets::parse(&missing).unwrap(), &tables(), &wiring()).unwrap_err();
     assert!(refusal.contains("no device MNONE"), "{refusal}");
+}
+
+#[test]
+fn a_given_finger_count_is_used_and_a_bad_one_refused() {
+    let text = std::fs::read_to_string(root().join("designs/targets.toml")).unwrap();
+    let load = "load = { l = 2.5, finger_of = \"MP2\", fingers = 13 }";
+    assert!(text.contains(load));
+
+    // Another count is taken as given
+    let more = text.replace(load, "load = { l = 2.5, finger_of = \"MP2\", fingers = 15 }");
+    let sized = design::size(&Targets::parse(&more).unwrap(), &tables(), &wiring());
+    let fingers = match &sized {
+        Ok(sized) => sized.record.device("M17").unwrap().fingers,
+        Err(refusal) => {
+            println!("{refusal}");
+            panic!("15 load fingers should size")
+        }
+    };
+    assert_eq!(fingers, 15);
+
+    // Zero fingers, and neither a count nor a gm/Id, are refused
+    let zero = text.replace(load, "load = { l = 2.5, finger_of = \"MP2\", fingers = 0 }");
+    let refusal = design::size(&Targets::parse(&zero).unwrap(), &tables(), &wiring()).unwrap_err();
+    println!("{refusal}");
+    assert!(refusal.contains("M17: 0 fingers given, at least 1 expected"), "{refusal}");
+    let neither = text.replace(load, "load = { l = 2.5, finger_of = \"MP2\" }");
+    let refusal = design::size(&Targets::parse(&neither).unwrap(), &tables(), &wiring()).unwrap_err();
+    println!("{refusal}");
+    assert!(refusal.contains("M17: the group gives neither fingers nor gm_id"), "{refusal}");
+}
+
+#[test]
+fn gain_margin_goal_is_met_at_7_0_and_missed_at_6_9() {
+    let goal = 7.0;
+    let at = |place: &str, db: f64| (place.to_string(), db);
+    assert!(design::gain_margin_met(&[at("ff 27 C 1.2 V", 7.0)], goal).is_ok());
+    let refusal = design::gain_margin_met(&[at("ff 27 C 1.2 V", 6.9)], goal).unwrap_err();
+    println!("{refusal}");
+    assert!(refusal.contains("gain margin 6.9 dB at ff 27 C 1.2 V is under 7 dB"), "{refusal}");
+
+    // A NaN margin in either place and an empty list fail
+    assert!(design::gain_margin_met(&[at("tt", 9.0), at("ss", f64::NAN)], goal).is_err());
+    assert!(design::gain_margin_met(&[at("ss", f64::NAN), at("tt", 9.0)], goal).is_err());
+    assert!(design::gain_margin_met(&[], goal).is_err());
+}
+
+#[test]
+fn least_gain_margin_is_picked_in_either_order() {
+    let at = |place: &str, db: f64| (place.to_string(), db);
+    let forward = [at("tt", 9.2), at("ff", 7.8), at("ss", 10.4)];
+    let backward = [at("ss", 10.4), at("ff", 7.8), at("tt", 9.2)];
+    assert_eq!(design::least_gain_margin(&forward), Some(at("ff", 7.8)));
+    assert_eq!(design::least_gain_margin(&backward), Some(at("ff", 7.8)));
+    assert_eq!(design::least_gain_margin(&[at("tt", 7.1), at("ff", 7.0)]), Some(at("ff", 7.0)));
+    assert_eq!(design::least_gain_margin(&[at("ff", 7.0), at("tt", 7.1)]), Some(at("ff", 7.0)));
+    assert_eq!(design::least_gain_margin(&[]), None);
+}
+
+#[test]
+fn gain_margin_is_held_at_27_c_and_at_minus_40_c_on_both_supplies() {
+    let targets = targets();
+    let labels: Vec<String> = design::gain_margin_conditions(&targets).unwrap().iter().map(|c| c.label()).collect();
+    println!("{labels:?}");
+    assert_eq!(labels.len(), 9);
+    for corner in ["tt", "ss", "ff"] {
+        for (temp, vdd) in [(27, 1.2), (-40, 1.08), (-40, 1.2)] {
+            let condition = targets.condition(corner, temp, vdd).unwrap();
+            assert!(labels.contains(&condition.label()), "{} is missing", condition.label());
+        }
+    }
 }

@@ -127,10 +127,10 @@ fn rows_of_one_finger_size_share_one_finger_cell() {
         assert_eq!(refs.get(name), Some(&2), "{name}: {refs:?}");
     }
 
-    // The load and pmirror draw 5.58/4 um pfets from the same cell
-    let (load, pmirror) = (cell("load"), cell("pmirror"));
-    assert_eq!(load.lib.cell("pl5580x4000"), pmirror.lib.cell("pl5580x4000"));
-    assert!(references(&GdsLibrary::from_bytes(Views::of(&load).gds).unwrap(), "load").contains_key("pl5580x4000"));
+    // The load and the reference draw 4/2.5 um pfets from the same cell
+    let (load, reference) = (cell("load"), cell("reference"));
+    assert_eq!(load.lib.cell("pl4000x2500"), reference.lib.cell("pl4000x2500"));
+    assert!(references(&GdsLibrary::from_bytes(Views::of(&load).gds).unwrap(), "load").contains_key("pl4000x2500"));
 }
 
 #[test]

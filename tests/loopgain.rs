@@ -177,3 +177,37 @@ fn gain_margin_is_infinite_without_a_phase_crossing() {
     println!("two poles: gain margin {}", figures.gain_margin_db);
     assert!(figures.gain_margin_db.is_infinite());
 }
+
+/// A loop whose magnitude falls from 20 dB to -20 dB while its phase moves linearly from 0 to
+/// `end_deg`, so that the one crossing lies at half of `end_deg`.
+fn turning_loop(end_deg: f64) -> (Vec<f64>, Vec<Complex>) {
+    let freqs = log_sweep(1.0, 1e4, 100);
+    let last = freqs.len() - 1;
+    let values = (0..freqs.len())
+        .map(|i| {
+            let k = i as f64 / last as f64;
+            let (magnitude, phase) = (10f64.powf(1.0 - 2.0 * k), (end_deg * k).to_radians());
+            Complex::new(magnitude * phase.cos(), magnitude * phase.sin())
+        })
+        .collect();
+    (freqs, values)
+}
+
+#[test]
+fn phase_above_zero_at_a_crossing_counts_as_a_negative_margin() {
+    // Phase +15 degrees at the crossing: 195 degrees from -180 one way, 165 the other
+    let (freqs, values) = turning_loop(30.0);
+    let figures = measure(&freqs, &values).unwrap();
+    println!("phase +15 deg: margin {:.3} deg", figures.pm_deg);
+    assert!((figures.crossings[0].phase_deg - 15.0).abs() < 0.01);
+    assert!((figures.pm_deg + 165.0).abs() < 0.01);
+
+    // Just past 0 degrees the margin is near -180, just under it near +180
+    let (freqs, values) = turning_loop(1.0);
+    let above = measure(&freqs, &values).unwrap().pm_deg;
+    let (freqs, values) = turning_loop(-1.0);
+    let below = measure(&freqs, &values).unwrap().pm_deg;
+    println!("phase +0.5 deg: margin {above:.3} deg; phase -0.5 deg: margin {below:.3} deg");
+    assert!((above + 179.5).abs() < 0.01);
+    assert!((below - 179.5).abs() < 0.01);
+}

@@ -20,8 +20,8 @@ command -v ngspice >/dev/null || { echo "sweep: ngspice is not on PATH" >&2; exi
 
 # type, channel, finger width (um), lengths (um), lengths swept at 0.2 V body bias too, gate sweep start (V)
 types="
-nfet_01v8_lvt n 5 0.5,1,1.7,2,4,8 1 -0.2
-pfet_01v8_lvt p 5 1,4,20 - -0.2
+nfet_01v8_lvt n 5 0.15,0.5,1,1.7,2,4,8 1 -0.2
+pfet_01v8_lvt p 5 1,2.5,4,20 - -0.2
 nfet_03v3_nvt n 1 0.8 - -0.3
 "
 corners="tt ss ff"

@@ -114,6 +114,8 @@ pub struct Group {
     pub finger_w: Option<f64>,
     /// A device sized before this group, whose finger the group repeats
     pub finger_of: Option<String>,
+    /// A finger count given rather than worked out from the gm/Id
+    pub fingers: Option<i64>,
 }
 
 impl Targets {
@@ -301,26 +303,36 @@ impl Builder<'_> {
         Ok(())
     }
 
-    /// One device on the finger of a device already sized, with as many fingers as the width
-    /// at the group's gm/Id asks for.
-    fn on_finger(&mut self, name: &str, host: &str, group: &Group, gm_id: f64, current_ua: f64, nets: [&str; 4]) -> Result<(), String> {
+    /// One device on the finger of a device already sized, with the group's given finger count
+    /// or as many fingers as the width at the group's gm/Id asks for.
+    fn on_finger(&mut self, name: &str, host: &str, group: &Group, gm_id: Option<f64>, current_ua: f64, nets: [&str; 4]) -> Result<(), String> {
         let host_device = *self.record.devices.get(host).ok_or_else(|| format!("{name}: no device {host} to take the finger of"))?;
         if host_device.l != (group.l * 1000.0).round() as i64 {
             return Err(format!("{name}: the group's L of {} um is not the L of {host}, {} um", group.l, um(host_device.l)));
         }
-        let density = self.tables.of(host_device.kind)?.current_for_gm_id("tt", 27, host_device.l, gm_id)?;
         let finger = um(host_device.finger_width());
-        let fingers = (current_ua * 1e-6 / density / finger).round().max(1.0) as i64;
+        let fingers = match (group.fingers, gm_id) {
+            (Some(count), _) if count >= 1 => count,
+            (Some(count), _) => return Err(format!("{name}: {count} fingers given, at least 1 expected")),
+            (None, Some(gm_id)) => {
+                let density = self.tables.of(host_device.kind)?.current_for_gm_id("tt", 27, host_device.l, gm_id)?;
+                (current_ua * 1e-6 / density / finger).round().max(1.0) as i64
+            }
+            (None, None) => return Err(format!("{name}: the group gives neither fingers nor gm_id")),
+        };
         let device = Device::new(host_device.kind, finger * fingers as f64, um(host_device.l), fingers).map_err(|e| format!("{name}: {e}"))?;
         self.add(name, device, nets, current_ua);
         Ok(())
     }
 
     /// A device of a group: on its host's finger when the group names one, else at its own width.
-    fn member(&mut self, name: &str, kind: DeviceKind, group: &Group, gm_id: f64, current_ua: f64, nets: [&str; 4]) -> Result<(), String> {
+    fn member(&mut self, name: &str, kind: DeviceKind, group: &Group, gm_id: Option<f64>, current_ua: f64, nets: [&str; 4]) -> Result<(), String> {
         match &group.finger_of {
             Some(host) => self.on_finger(name, host, group, gm_id, current_ua, nets),
-            None => self.single(name, kind, group.l, gm_id, current_ua, nets),
+            None => {
+                let gm_id = gm_id.ok_or_else(|| format!("{name}: a group without finger_of needs gm_id"))?;
+                self.single(name, kind, group.l, gm_id, current_ua, nets)
+            }
         }
     }
 }
@@ -397,13 +409,13 @@ pub fn size(targets: &Targets, tables: &Tables, wiring: &Wiring) -> Result<Sized
 
     // Cascodes, injection devices and the load mirror
     let group = targets.group("cascode")?;
-    builder.member("M15", n, group, targets.gm_id("cascode")?, fold, ["n1a", "ncas", "f1", "VSS"])?;
-    builder.member("M16", n, group, targets.gm_id("cascode")?, fold, ["v1", "ncas", "f2", "VSS"])?;
+    builder.member("M15", n, group, group.gm_id, fold, ["n1a", "ncas", "f1", "VSS"])?;
+    builder.member("M16", n, group, group.gm_id, fold, ["v1", "ncas", "f2", "VSS"])?;
     let group = targets.group("inject")?;
-    builder.member("Mx", n, group, targets.gm_id("inject")?, inject, ["v1", "ncas", "xs", "VSS"])?;
-    builder.member("My", n, group, targets.gm_id("inject")?, inject, ["n1a", "ncas", "ys", "VSS"])?;
+    builder.member("Mx", n, group, group.gm_id, inject, ["v1", "ncas", "xs", "VSS"])?;
+    builder.member("My", n, group, group.gm_id, inject, ["n1a", "ncas", "ys", "VSS"])?;
     let group = targets.group("load")?;
-    builder.member("M17", p, group, targets.gm_id("load")?, fold + inject, ["n1a", "n1a", "VDD", "VDD"])?;
+    builder.member("M17", p, group, group.gm_id, fold + inject, ["n1a", "n1a", "VDD", "VDD"])?;
     let m17 = builder.record.devices["M17"];
     builder.add("M18", m17, ["v1", "n1a", "VDD", "VDD"], fold + inject);
 
@@ -417,8 +429,6 @@ pub fn size(targets: &Targets, tables: &Tables, wiring: &Wiring) -> Result<Sized
     ])?;
     let inverter = builder.record.currents_ua["Mi0"];
     let ia = builder.record.currents_ua["Ma"];
-    let group = targets.group("boost_diode")?;
-    builder.member("Ma1", p, group, targets.gm_id("boost_diode")?, ia - ia0, ["va", "va", "VDD", "VDD"])?;
 
     // Inverter and feed-forward device, the output current a finger ratio of the inverter's
     let group = targets.group("inverter")?;
@@ -426,6 +436,10 @@ pub fn size(targets: &Targets, tables: &Tables, wiring: &Wiring) -> Result<Sized
         ("Mi", inverter, ["vi", "v1", "VDD", "VDD"]),
         ("M30", current.output_ua, ["OUT", "v1", "VDD", "VDD"]),
     ])?;
+
+    // The ac-path diode, after the inverter, whose finger it may repeat
+    let group = targets.group("boost_diode")?;
+    builder.member("Ma1", p, group, group.gm_id, ia - ia0, ["va", "va", "VDD", "VDD"])?;
     let output = builder.record.currents_ua["M30"];
     let group = targets.group("output")?;
     builder.single("M3", n, group.l, targets.gm_id("output")?, output, ["OUT", "v2", "VSS", "VSS"])?;
@@ -433,7 +447,7 @@ pub fn size(targets: &Targets, tables: &Tables, wiring: &Wiring) -> Result<Sized
     // Cascode bias diode, its current chosen below
     let group = targets.group("ncas_diode")?;
     let ncas_w = group.w.ok_or("group.ncas_diode.w: missing from the targets")?;
-    let ncas = Device::new(n, ncas_w, group.l, 1).map_err(|e| format!("MBC: {e}"))?;
+    let ncas = Device::new(n, ncas_w, group.l, group.fingers.unwrap_or(1)).map_err(|e| format!("MBC: {e}"))?;
     builder.add("MBC", ncas, ["ncas", "ncas", "VSS", "VSS"], current.reference_ua);
 
     // MIM arrays
@@ -582,7 +596,55 @@ fn set_cap(record: &mut Record, name: &str, unit: MimCap, units: i64, nets: [&st
     record.nets.insert(name.to_string(), nets.iter().map(|n| n.to_string()).collect());
 }
 
-/// Phase and gain margins under their goals at tt, ss and ff (27 C, nominal supply).
+/// The points at which the gain margin is held to its goal: tt, ss and ff at 27 C and the
+/// nominal supply, and at -40 C on both supplies, where the loop is fastest.
+pub fn gain_margin_conditions(targets: &Targets) -> Result<Vec<Condition>, String> {
+    let mut list = Vec::new();
+    for corner in CORNERS {
+        list.push(targets.condition(corner, 27, targets.supply.vdd)?);
+    }
+    for corner in CORNERS {
+        for vdd in [targets.supply.vdd_low, targets.supply.vdd] {
+            list.push(targets.condition(corner, -40, vdd)?);
+        }
+    }
+    Ok(list)
+}
+
+/// The least gain margin and where it lies; the first of equal ones, and the first NaN before
+/// any number, so that a margin that could not be read is never passed over.
+pub fn least_gain_margin(margins: &[(String, f64)]) -> Option<(String, f64)> {
+    let mut least: Option<(String, f64)> = None;
+    for (place, margin) in margins {
+        let lower = |value: f64| !value.is_nan() && (margin.is_nan() || *margin < value);
+        if least.as_ref().is_none_or(|(_, value)| lower(*value)) {
+            least = Some((place.clone(), *margin));
+        }
+    }
+    least
+}
+
+/// The node model's gain margin at every point of `gain_margin_conditions`.
+pub fn gain_margins(record: &Record, tables: &Tables, targets: &Targets, wiring: &Wiring) -> Result<Vec<(String, f64)>, String> {
+    let mut margins = Vec::new();
+    for condition in gain_margin_conditions(targets)? {
+        let figures = OperatingPoint::of(record, tables, &condition)?.loop_figures(wiring)?;
+        margins.push((condition.label(), figures.gain_margin_db));
+    }
+    Ok(margins)
+}
+
+/// Refuses a gain margin under the goal, naming the least one.
+pub fn gain_margin_met(margins: &[(String, f64)], goal_db: f64) -> Result<(), String> {
+    let (place, least) = least_gain_margin(margins).ok_or("no gain margin to judge")?;
+    if least.is_nan() || least < goal_db {
+        return Err(format!("gain margin {least:.1} dB at {place} is under {goal_db} dB"));
+    }
+    Ok(())
+}
+
+/// Phase margins under their goals at tt, ss and ff (27 C, nominal supply), and gain margins
+/// under theirs at every point of `gain_margin_conditions`.
 fn phase_margins_met(record: &Record, tables: &Tables, targets: &Targets, wiring: &Wiring) -> Result<Vec<String>, String> {
     let mut misses = Vec::new();
     for corner in CORNERS {
@@ -593,12 +655,12 @@ fn phase_margins_met(record: &Record, tables: &Tables, targets: &Targets, wiring
         if figures.pm_deg < goal {
             misses.push(format!("{:.1} deg at {corner}, under {goal} deg", figures.pm_deg));
         }
-        if figures.gain_margin_db < targets.goal.gain_margin_db {
-            misses.push(format!("gain margin {:.1} dB at {corner}, under {} dB", figures.gain_margin_db, targets.goal.gain_margin_db));
-        }
         if point.closed_loop_growth(wiring)? >= 1.0 {
             misses.push(format!("a growing mode of the closed loop at {corner}"));
         }
+    }
+    if let Err(e) = gain_margin_met(&gain_margins(record, tables, targets, wiring)?, targets.goal.gain_margin_db) {
+        misses.push(e);
     }
     Ok(misses)
 }
@@ -665,12 +727,6 @@ pub fn check(record: &Record, tables: &Tables, targets: &Targets, wiring: &Wirin
         if figures.pm_deg < goal {
             refusals.push(format!("phase margin {:.1} deg at {corner} is under {goal} deg", figures.pm_deg));
         }
-        if figures.gain_margin_db < targets.goal.gain_margin_db {
-            refusals.push(format!(
-                "gain margin {:.1} dB at {corner} is under {} dB",
-                figures.gain_margin_db, targets.goal.gain_margin_db
-            ));
-        }
         if prediction.iq_ua > targets.goal.iq_max_ua {
             refusals.push(format!("Iq {:.1} uA at {corner} is over {} uA", prediction.iq_ua, targets.goal.iq_max_ua));
         }
@@ -713,6 +769,20 @@ pub fn check(record: &Record, tables: &Tables, targets: &Targets, wiring: &Wirin
                 let _ = writeln!(text, "  {name:<6} {:.0} percent", share * 100.0);
             }
         }
+    }
+
+    // Gain margin at 27 C and at -40 C on both supplies
+    let _ = writeln!(text, "\nGain margin (node model), goal {} dB", targets.goal.gain_margin_db);
+    match gain_margins(record, tables, targets, wiring) {
+        Ok(margins) => {
+            for (place, margin) in &margins {
+                let _ = writeln!(text, "  {place:<22} {margin:.1} dB");
+            }
+            if let Err(e) = gain_margin_met(&margins, targets.goal.gain_margin_db) {
+                refusals.push(e);
+            }
+        }
+        Err(e) => refusals.push(e),
     }
 
     // Distinct finger sizes

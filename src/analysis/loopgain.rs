@@ -8,7 +8,7 @@ pub struct Crossing {
     pub hz: f64,
     /// Unwrapped phase of the loop gain at the crossing, in degrees.
     pub phase_deg: f64,
-    /// 180 degrees plus the phase.
+    /// 180 degrees plus the phase, less 360 degrees where that is over 180.
     pub margin_deg: f64,
 }
 
@@ -88,7 +88,11 @@ pub fn measure(freqs: &[f64], loop_gain: &[Complex]) -> Result<LoopFigures, Stri
             let (l0, l1) = (freqs[i - 1].log10(), freqs[i].log10());
             let hz = 10f64.powf(l0 + k * (l1 - l0));
             let phase_deg = phase[i - 1] + k * (phase[i] - phase[i - 1]);
-            crossings.push(Crossing { hz, phase_deg, margin_deg: 180.0 + phase_deg });
+            // A phase above 0 degrees at a crossing, which a loop without right-half-plane
+            // poles does not reach, counts as the negative margin that it lies from -180
+            let margin = 180.0 + phase_deg;
+            let margin_deg = if margin > 180.0 { margin - 360.0 } else { margin };
+            crossings.push(Crossing { hz, phase_deg, margin_deg });
         }
     }
     if crossings.is_empty() {

@@ -15,8 +15,11 @@ const USAGE: &str = "usage: torab build [--record FILE] [--out DIR]
        torab loop-report [--record FILE] [--targets FILE] [--tables DIR] [--loop DIR] [--broken DIR] [--op DIR] [--out FILE]
        torab stretch-report [--record FILE] [--targets FILE] [--op DIR] [--step DIR] [--noise DIR] [--no-cx DIR] [--out FILE]
        torab junctions --schematic FILE --extracted FILE
-       torab wiring-study [--wiring FILE] [--schematic FILE] [--out FILE]
-       torab wiring-report [--record FILE] [--targets FILE] [--tables DIR] [--wiring FILE] [--limits FILE] [--plain DIR] [--corners DIR] [--op DIR] [--low DIR] [--samples N] [--copy FILE] --schematic-commit ID [--out FILE]
+       torab wiring-study [--wiring FILE] [--schematic FILE] [--scale FACTOR] [--out FILE]
+       torab wiring-report [--record FILE] [--targets FILE] [--tables DIR] [--wiring FILE] [--limits FILE] [--plain DIR] [--plain-cold DIR]
+                           [--corners DIR] [--cold DIR] [--op DIR] [--low DIR] [--low-op DIR] [--scaled DIR] [--scaled-cold DIR]
+                           [--powerup DIR] [--step DIR] [--samples N] [--copy FILE] [--scaled-copy FILE] [--scale FACTOR]
+                           [--cm FILE] [--mim DIR] --schematic-commit ID [--out FILE]
        torab wiring-mc300 [--limits FILE] [--low DIR] [--vdd VOLTS] [--samples N] --schematic-commit ID [--out FILE]
        torab report paper";
 
@@ -309,23 +312,25 @@ fn wiring_study(args: &[String]) -> Result<(), String> {
     let mut known = [
         ("--wiring", PathBuf::from(WIRING)),
         ("--schematic", PathBuf::from("cells/acbc.spice")),
+        ("--scale", PathBuf::from("1")),
         ("--out", PathBuf::from("build/wiring/acbc.spice")),
     ];
     options(args, &mut known)?;
+    let scale = wiringstudy::parse_scale(&known[2].1.to_string_lossy()).map_err(|e| format!("--scale: {e}"))?;
     let wiring = read_wiring(&known[0].1)?;
-    let (schematic, out) = (&known[1].1, &known[2].1);
+    let (schematic, out) = (&known[1].1, &known[3].1);
 
     // Never write over the schematic that the copy is made from
     if std::fs::canonicalize(out).ok().is_some_and(|out| std::fs::canonicalize(schematic).ok() == Some(out)) {
         return Err(format!("{} is the schematic itself; give another --out", out.display()));
     }
     let text = std::fs::read_to_string(schematic).map_err(|e| format!("{}: {e}", schematic.display()))?;
-    let copy = wiringstudy::study_copy(&text, &wiring, &schematic.display().to_string())?;
+    let copy = wiringstudy::study_copy(&text, &wiring, &schematic.display().to_string(), scale)?;
     if let Some(folder) = out.parent().filter(|folder| !folder.as_os_str().is_empty()) {
         std::fs::create_dir_all(folder).map_err(|e| format!("{}: {e}", folder.display()))?;
     }
     std::fs::write(out, copy).map_err(|e| format!("{}: {e}", out.display()))?;
-    println!("wrote {} with {} wiring capacitors", out.display(), wiring.nets.len());
+    println!("wrote {} with {} wiring capacitors, {scale} times the budget", out.display(), wiring.nets.len());
     Ok(())
 }
 
@@ -352,41 +357,109 @@ fn wiring_report(args: &[String]) -> Result<(), String> {
         ("--wiring", PathBuf::from(WIRING)),
         ("--limits", PathBuf::from("signoff/acbc.limits.toml")),
         ("--plain", spec("plain", "loop")),
+        ("--plain-cold", spec("plain_cold", "loop")),
         ("--corners", spec("corners", "loop")),
+        ("--cold", spec("cold", "loop")),
         ("--op", spec("corners", "op").join("op")),
         ("--low", spec("low", "loop")),
+        ("--low-op", spec("low", "op").join("op")),
+        ("--scaled", spec("scaled", "loop")),
+        ("--scaled-cold", spec("scaled_cold", "loop")),
+        ("--powerup", spec("powerup", "powerup")),
+        ("--step", spec("step", "step")),
         ("--samples", PathBuf::from("40")),
         ("--copy", PathBuf::from("build/wiring/corners/cells/acbc.spice")),
+        ("--scaled-copy", PathBuf::from("build/wiring/scaled/cells/acbc.spice")),
+        ("--scale", PathBuf::from("1.25")),
+        ("--cm", PathBuf::from("cells/mim_cm.spice")),
+        ("--mim", PathBuf::from("build/wiring/mim")),
         ("--schematic-commit", PathBuf::new()),
         ("--out", PathBuf::from("studies/wiring/README.md")),
     ];
     options(args, &mut known)?;
-    let record = torab::sizing::Record::read(&known[0].1).map_err(|e| e.to_string())?;
-    let targets = design::Targets::read(&known[1].1)?;
-    let tables = Tables::read(&known[2].1)?;
-    let wiring = read_wiring(&known[3].1)?;
-    let limits = datasheet::read_spec(&known[4].1)?;
-    let samples = count(&known[9].1, "--samples")?;
+    let arg = |name: &str| known.iter().find(|(known, _)| *known == name).map(|(_, value)| value.clone()).expect("a known option");
+    let record = torab::sizing::Record::read(&arg("--record")).map_err(|e| e.to_string())?;
+    let targets = design::Targets::read(&arg("--targets"))?;
+    let tables = Tables::read(&arg("--tables"))?;
+    let wiring = read_wiring(&arg("--wiring"))?;
+    let limits = datasheet::read_spec(&arg("--limits"))?;
+    let samples = count(&arg("--samples"), "--samples")?;
+    let scale = wiringstudy::parse_scale(&arg("--scale").to_string_lossy()).map_err(|e| format!("--scale: {e}"))?;
+    let commit = schematic_commit(&arg("--schematic-commit"))?;
 
-    // Every run that the study made
-    let plain = datasheet::read_values(&known[5].1.join("values.csv"))?;
-    let corners = datasheet::read_values(&known[6].1.join("values.csv"))?;
-    let op = optable::read_runs(&known[7].1)?;
-    let low = datasheet::read_values(&known[8].1.join("values.csv"))?;
+    // Read every run that the study made
+    let values = |name: &str| datasheet::read_values(&arg(name).join("values.csv"));
+    let (plain, corners, low, powerup) = (values("--plain")?, values("--corners")?, values("--low")?, values("--powerup")?);
+    let benches = |names: [&str; 2]| -> Result<Vec<loopreport::BenchRun>, String> {
+        let mut runs = Vec::new();
+        for name in names {
+            let folder = arg(name).join("loop");
+            runs.extend(loopreport::read_bench(&folder).map_err(|e| format!("{name}: {e}"))?);
+        }
+        Ok(runs)
+    };
+    let plain_bench = benches(["--plain", "--plain-cold"])?;
+    let bench = benches(["--corners", "--cold"])?;
+    let scaled_bench = benches(["--scaled", "--scaled-cold"])?;
+    let op = optable::read_runs(&arg("--op"))?;
+    let low_op = optable::read_runs(&arg("--low-op"))?;
     let point = optable::Point { corner: "ss".into(), temp: 27, vdd: targets.supply.vdd_low };
-    let sample_runs = wiringstudy::read_samples(&known[8].1.join("loop"), &point, samples)?;
-    println!("read the plain, corner and low-supply runs, {} op runs and {} samples", op.len(), sample_runs.len());
+    let sample_runs = wiringstudy::read_samples(&arg("--low").join("loop"), &point, samples)?;
+    let step = wiringstudy::read_step_runs(&arg("--step").join("step"))?;
+    println!(
+        "read {} plain, {} study and {} scaled loop runs, {} op runs, {} samples, {} power-up values and {} step runs",
+        plain_bench.len(),
+        bench.len(),
+        scaled_bench.len(),
+        op.len() + low_op.len(),
+        sample_runs.len(),
+        powerup.len(),
+        step.len()
+    );
 
-    let copy = std::fs::read_to_string(&known[10].1).map_err(|e| format!("{}: {e}", known[10].1.display()))?;
-    let runs = wiringstudy::Runs { copy: &copy, plain: &plain, corners: &corners, op: &op, low: &low, samples: &sample_runs };
-    let commit = schematic_commit(&known[11].1)?;
+    // Measure Cm with the models of the op run at each end of the spread
+    let ends = [
+        (optable::Point { corner: "ff".into(), temp: 27, vdd: targets.supply.vdd }, arg("--op")),
+        (point.clone(), arg("--low-op")),
+    ];
+    let mut mim = Vec::new();
+    for (at, folder) in ends {
+        let run = wiringstudy::find_run(&folder, &at)?;
+        let work = arg("--mim").join(format!("{}_{}_{}", at.corner, at.temp, at.vdd));
+        let pf = wiringstudy::mim_capacitance(&run, &arg("--cm"), &work).map_err(|e| format!("MIM probe at {}: {e}", at.label()))?;
+        println!("Cm at {}: {pf:.4} pF with the models of {}", at.label(), run.display());
+        mim.push((at, pf));
+    }
+
+    let read = |name: &str| std::fs::read_to_string(arg(name)).map_err(|e| format!("{}: {e}", arg(name).display()));
+    let (copy, scaled_copy) = (read("--copy")?, read("--scaled-copy")?);
+    let runs = wiringstudy::Runs {
+        copy: &copy,
+        scaled_copy: &scaled_copy,
+        scale,
+        plain: &plain,
+        corners: &corners,
+        plain_bench: &plain_bench,
+        bench: &bench,
+        scaled_bench: &scaled_bench,
+        op: &op,
+        low_op: &low_op,
+        mim: &mim,
+        low: &low,
+        samples: &sample_runs,
+        powerup: &powerup,
+        step: &step,
+    };
+    let (vdd, low_vdd) = (targets.supply.vdd, targets.supply.vdd_low);
     let source = format!(
-        "torab wiring-report on the runs of signoff sim signoff/acbc.toml loop --schematic --samples 0 on the plain schematic and on the study copy, op --schematic on the study copy, and loop --schematic --corner ss --at vdd={} --samples {samples} on the study copy, with the schematic of commit {commit}",
-        targets.supply.vdd_low
+        "torab wiring-report on the runs of signoff sim signoff/acbc.toml loop --schematic --samples 0, at 27 C and with --at temp=-40 --at vdd={low_vdd},{vdd}, on the plain schematic, on the study copy and on a copy with the budget times {scale}, \
+         op --schematic and op --schematic --corner ss --at vdd={low_vdd}, loop --schematic --corner ss --at vdd={low_vdd} --samples {samples}, powerup --schematic and step --schematic on the study copy, \
+         and on ngspice runs of {} at 1 kHz with the models of the op runs at ff, {vdd} V and at ss, {low_vdd} V, with the schematic of commit {commit}",
+        arg("--cm").display()
     );
     let text = wiringstudy::report(&record, &tables, &targets, &wiring, &limits, &runs, &source)?;
-    let out = &known[12].1;
-    std::fs::write(out, &text).map_err(|e| format!("{}: {e}", out.display()))?;
+    let out = arg("--out");
+    std::fs::write(&out, &text).map_err(|e| format!("{}: {e}", out.display()))?;
     print!("{text}");
     println!("wrote {}", out.display());
     Ok(())

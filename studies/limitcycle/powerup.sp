@@ -1,0 +1,54 @@
+Limit cycle after a fast power-up, ss 27 C 1.2 V
+
+* Run the deck through run.sh, which replaces @PDK_ROOT@ with the PDK root and
+* places the study copy of the amplifier in cells.spice beside the deck.
+.param MC_MM_SWITCH=0
+.param MC_PR_SWITCH=0
+.param corner_factor=1
+.param process_mc_factor=1
+.param mismatch_factor=1
+.include @PDK_ROOT@/sky130A/libs.tech/combined/continuous/parameters_fet_ss.spice
+.include @PDK_ROOT@/sky130A/libs.tech/combined/continuous/parameters_res_high.spice
+.include @PDK_ROOT@/sky130A/libs.tech/combined/continuous/parameters_cap_high.spice
+.include @PDK_ROOT@/sky130A/libs.tech/combined/continuous/models_global.spice
+.include @PDK_ROOT@/sky130A/libs.tech/combined/continuous/models_fet.spice
+.include @PDK_ROOT@/sky130A/libs.tech/combined/continuous/models_capacitors.spice
+.include @PDK_ROOT@/sky130A/libs.tech/combined/corners/ss.spice
+.include @PDK_ROOT@/sky130A/libs.tech/combined/rescap/res_high__cap_high.spice
+.include @PDK_ROOT@/sky130A/libs.tech/combined/rescap/res_high__cap_high__lin.spice
+.option seed=1
+.temp 27
+.param vdd=1.2
+.param vcm=0.4
+.param cload=200p
+.include cells.spice
+
+* The operating point takes the dc value of VDD and the transient the ramp, so
+* one source serves both.
+.param tramp=1u
+vdd VDD 0 dc {vdd} pwl(0 0 {tramp} {vdd})
+vss VSS 0 0
+vinp INP 0 {vcm}
+xdut VDD VSS INP OUT OUT acbc
+cload OUT 0 {cload}
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option numdgt=7
+
+* read rest state
+op
+let ma1 = @m.xdut.xma1_1.msky130_fd_pr__pfet_01v8_lvt[id]
+let ma = @m.xdut.xma_1.msky130_fd_pr__nfet_01v8_lvt[id]
+let m3 = @m.xdut.xm3_1.msky130_fd_pr__nfet_01v8_lvt[id]
+let iq = -i(vdd)
+echo rest ma1 $&ma1 ma_finger $&ma m3_finger $&m3 iq $&iq out $&v(out) v2 $&v(xdut.v2) va $&v(xdut.va)
+
+* ramp VDD in 1 us from every node at 0 V
+save v(out) i(vdd) v(xdut.v2) v(xdut.va) @m.xdut.xma1_1.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xm3_1.msky130_fd_pr__nfet_01v8_lvt[id]
+tran 20n 151u 0 20n uic
+wrdata powerup.dat v(out) i(vdd) v(xdut.v2) v(xdut.va) @m.xdut.xma1_1.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xm3_1.msky130_fd_pr__nfet_01v8_lvt[id]
+.endc
+.end

@@ -8,10 +8,10 @@ The loop bench measures the buffer's loop gain by Tian's method between OUT and 
 
 | row | limit | tt | ss | ff | unit |
 |---|---|---|---|---|---|
-| dc_gain | at least 75 | 114.142 | 114.062 | 113.814 | dB |
-| ugf | at least 0.5 | 0.870 | 0.675 | 1.120 | MHz |
-| phase_margin | at least 50 | 61.754 | 66.826 | 55.414 | deg |
-| iq | at most 60 | 48.338 | 41.971 | 55.396 | uA |
+| dc_gain | at least 75 | 99.226 | 100.582 | 96.952 | dB |
+| ugf | at least 0.5 | 0.851 | 0.664 | 1.088 | MHz |
+| phase_margin | at least 50 | 63.865 | 68.662 | 57.925 | deg |
+| iq | at most 60 | 47.559 | 41.097 | 54.814 | uA |
 
 ![Loop gain at tt](bode_tt.png)
 
@@ -21,13 +21,13 @@ The offset bench reads OUT minus INP of the buffer at each of 40 fixed mismatch 
 
 | corner | samples | sigma (mV) | budget (mV) | mean (mV) | Iq, least (uA) | Iq, greatest (uA) |
 |---|---|---|---|---|---|---|
-| tt | 40 | 1.59 | 2.11 | -0.09 | 41.0 | 60.1 |
-| ss | 40 | 1.62 | 2.11 | -0.08 | 35.3 | 52.7 |
-| ff | 40 | 1.56 | 2.11 | -0.12 | 47.4 | 68.1 |
+| tt | 40 | 1.91 | 2.27 | -0.54 | 38.8 | 58.3 |
+| ss | 40 | 1.95 | 2.27 | -0.50 | 33.3 | 51.0 |
+| ff | 40 | 1.89 | 2.27 | -0.63 | 45.2 | 66.5 |
 
-A sample draws more than the 60 uA of the iq row at tt (60.1 uA) and ff (68.1 uA). The row itself is judged without mismatch.
+A sample draws more than the 60 uA of the iq row at ff (66.5 uA). The row itself is judged without mismatch.
 
-At ss, 27 C and 1.08 V, a share of 1.000 of the 40 mismatch samples of the loop bench meets rows dc_gain, ugf, phase_margin and iq together, against the 0.95 of row low_supply_yield.
+At ss, 27 C and 1.08 V, a share of 0.950 of the 40 mismatch samples of the loop bench meets rows dc_gain, ugf, phase_margin and iq together, against the 0.95 of row low_supply_yield.
 
 ## Step, supply rejection and noise
 
@@ -35,14 +35,14 @@ These rows are stretch rows, which gate nothing. The step bench drives INP from 
 
 | row | limit | tt | ss | ff | unit |
 |---|---|---|---|---|---|
-| slew_rise | at least 0.3 | 0.368 | 0.300 | 0.449 | V/us |
-| slew_fall | at least 0.3 | 0.380 | 0.301 | 0.471 | V/us |
-| settle_rise | none | 8.033 | 11.148 | 5.582 | us |
-| settle_fall | none | 1.862 | 2.091 | 1.532 | us |
-| psrr_10k | at least 50 | 68.226 | 63.758 | 72.635 | dB |
-| noise_1k | none | 99.695 | 104.153 | 95.844 | nV/rtHz |
+| slew_rise | at least 0.3 | 0.368 | 0.299 | 0.449 | V/us |
+| slew_fall | at least 0.3 | 0.402 | 0.317 | 0.506 | V/us |
+| settle_rise | none | 6.747 | 9.557 | 4.742 | us |
+| settle_fall | none | 1.387 | 1.881 | 1.512 | us |
+| psrr_10k | at least 50 | 71.780 | 65.924 | 79.366 | dB |
+| noise_1k | none | 101.682 | 106.143 | 97.815 | nV/rtHz |
 
-OUT overshoots its final value by 72.4 mV and 0.0 mV at tt, 62.7 mV and 0.0 mV at ss, 82.3 mV and 0.5 mV at ff after the rising and the falling step.
+OUT overshoots its final value by 67.4 mV and 0.0 mV at tt, 58.0 mV and 0.0 mV at ss, 76.7 mV and 0.4 mV at ff after the rising and the falling step.
 
 ![Step response at tt](step_tt.png)
 
@@ -52,21 +52,21 @@ VDD ramps from 0 V with every node at 0 V, once in 1 us and once in 1 ms. A run 
 
 | corner | temp (C) | VDD (V) | started | reference, 1 us ramp (us) | OUT, 1 us ramp (us) | reference, 1 ms ramp (us) | OUT, 1 ms ramp (us) |
 |---|---|---|---|---|---|---|---|
-| tt | -40 | 1.08 | yes | 1.23 | 20.79 | -200.00 | -332.00 |
-| tt | -40 | 1.2 | yes | 0.83 | 18.25 | -205.00 | -400.00 |
-| tt | 27 | 1.08 | yes | 0.81 | 21.17 | -289.00 | -451.00 |
-| tt | 27 | 1.2 | yes | 0.59 | 19.47 | -286.00 | -503.00 |
-| tt | 125 | 1.08 | yes | 1.17 | 20.19 | -456.00 | -523.00 |
-| tt | 125 | 1.2 | yes | 0.95 | 19.35 | -427.00 | -567.00 |
-| ss | -40 | 1.08 | yes | 2.29 | 27.81 | -185.00 | -232.00 |
-| ss | -40 | 1.2 | yes | 1.55 | 24.11 | -190.00 | -310.00 |
-| ss | 27 | 1.08 | yes | 1.47 | 27.43 | -271.00 | -367.00 |
-| ss | 27 | 1.2 | yes | 1.05 | 24.97 | -270.00 | -432.00 |
-| ss | 125 | 1.08 | yes | 1.25 | 25.81 | -402.00 | -499.00 |
-| ss | 125 | 1.2 | yes | 0.89 | 24.51 | -392.00 | -545.00 |
-| ff | -40 | 1.08 | yes | 0.65 | 15.67 | -215.00 | -417.00 |
-| ff | -40 | 1.2 | yes | 0.41 | 13.91 | -219.00 | -473.00 |
-| ff | 27 | 1.08 | yes | 0.69 | 16.51 | -307.00 | -505.00 |
-| ff | 27 | 1.2 | yes | 0.51 | 15.25 | -303.00 | -549.00 |
-| ff | 125 | 1.08 | yes | 0.47 | 14.69 | -618.00 | -439.00 |
-| ff | 125 | 1.2 | yes | 0.37 | 14.23 | -662.00 | -488.00 |
+| tt | -40 | 1.08 | yes | 1.23 | 20.79 | -201.00 | -270.00 |
+| tt | -40 | 1.2 | yes | 0.83 | 18.25 | -204.00 | -342.00 |
+| tt | 27 | 1.08 | yes | 0.81 | 21.19 | -289.00 | -405.00 |
+| tt | 27 | 1.2 | yes | 0.59 | 19.47 | -286.00 | -463.00 |
+| tt | 125 | 1.08 | yes | 1.17 | 20.21 | -456.00 | -408.00 |
+| tt | 125 | 1.2 | yes | 0.95 | 19.37 | -427.00 | -456.00 |
+| ss | -40 | 1.08 | yes | 2.29 | 27.83 | -186.00 | -187.00 |
+| ss | -40 | 1.2 | yes | 1.55 | 24.11 | -190.00 | -268.00 |
+| ss | 27 | 1.08 | yes | 1.47 | 27.43 | -271.00 | -325.00 |
+| ss | 27 | 1.2 | yes | 1.05 | 24.97 | -270.00 | -392.00 |
+| ss | 125 | 1.08 | yes | 1.25 | 25.83 | -402.00 | -456.00 |
+| ss | 125 | 1.2 | yes | 0.89 | 24.53 | -392.00 | -505.00 |
+| ff | -40 | 1.08 | yes | 0.65 | 15.67 | -215.00 | -352.00 |
+| ff | -40 | 1.2 | yes | 0.41 | 13.93 | -219.00 | -416.00 |
+| ff | 27 | 1.08 | yes | 0.69 | 16.53 | -307.00 | -475.00 |
+| ff | 27 | 1.2 | yes | 0.51 | 15.27 | -303.00 | -525.00 |
+| ff | 125 | 1.08 | yes | 0.47 | 14.73 | -618.00 | -200.00 |
+| ff | 125 | 1.2 | yes | 0.37 | 14.27 | -662.00 | -234.00 |

@@ -4,7 +4,7 @@ Every cell is drawn from the sizing record in the style that the README describe
 
 ## Cells
 
-The GDS sizes are those that `torab build` prints, the areas those of the sign-off run of `make check` (figure CELL.area_um2, the cell's bounding box). The earlier figures are from the drawing before the shared cells, at the same sizing record (commit e63ded3).
+The GDS sizes are those that `torab build` prints, the areas those of the sign-off run of `make check` (figure CELL.area_um2, the cell's bounding box). The earlier figures are from the drawing before the shared cells, at the sizing record of that time (commit e63ded3). The load has been redrawn since at its new sizing.
 
 | cell | rings | rows | area before (um2) | area now (um2) | GDS before (bytes) | GDS now (bytes) |
 |---|---|---|---|---|---|---|
@@ -12,7 +12,7 @@ The GDS sizes are those that `torab build` prints, the areas those of the sign-o
 | nwell_ring | n-well VDD | 1 | 82.7 | 89.3 | 5,406 | 3,166 |
 | pair | n-well TAIL inside p-tap VSS | 2 | 1,494.6 | 1,555.4 | 17,966 | 5,690 |
 | sinks | p-tap VSS | 1 | 2,088.5 | 2,167.3 | 8,340 | 3,426 |
-| load | n-well VDD | 1 | 887.7 | 909.4 | 7,700 | 3,328 |
+| load | n-well VDD | 1 | 887.7 | 918.7 | 7,700 | 3,328 |
 | pmirror | n-well VDD | 2 | | 1,327.1 | | 4,208 |
 | nmirror | p-tap VSS | 2 | | 1,922.2 | | 4,912 |
 | reference | p-tap VSS, n-well VDD | 2 and 2 | | 3,021.1 | | 9,394 |
@@ -54,4 +54,4 @@ The sign-off DRC runs the kit's manufacturing deck and Magic's full rules, and n
 
 ## Cells that are long
 
-The sinks (157.6 um) and the load (76.7 um) are one row each, and the startup cell is 109.6 um wide because its pull-up stack has three fingers of 20 um length with a dummy at each end. The floorplan's left column is about 45 um wide at the pair, so the sinks and the load will need two rows each when the amplifier is placed.
+The sinks (157.6 um) and the load (88.7 um, 13 fingers of 4/2.5 um on each side since the sizing for the wiring budget) are one row each, and the startup cell is 109.6 um wide because its pull-up stack has three fingers of 20 um length with a dummy at each end. The floorplan's left column is about 45 um wide at the pair, so the sinks and the load will need two rows each when the amplifier is placed.

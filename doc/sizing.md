@@ -13,17 +13,17 @@ Each device group has a length and a gm/Id in the targets. The procedure looks u
 | second stage, L = 2 um | 0.5 uA | Mi0 (2), M2 (3), Ma (2) |
 | inverter, L = 1 um | 1 uA | Mi (1), M30 (33) |
 
-A group whose size is set only by its current can repeat another group's finger (`finger_of` in the targets) and takes as many of those fingers as its width at its own gm/Id asks for. The load mirror M17 and M18 (7 fingers each) and the ac-path diode Ma1 (1 finger) repeat the pbias finger of 5.58/4 um, the injection devices Mx and My repeat the cascode finger of 3.14/1 um, and the reference's nfets MN1, MN2 and MPD are given at the second stage's finger of 3.795/2 um. The record then holds 12 distinct finger sizes instead of 16, and `torab check` refuses more than 12, because each finger size costs a finger cell of about 1 KB in the amplifier's GDS.
+A group whose size is set only by its current can repeat another group's finger (`finger_of` in the targets). It takes as many of those fingers as its width at its own gm/Id asks for, or the count that the targets give (`fingers`). The load mirror M17 and M18 repeat the reference's pfet finger of 4/2.5 um with 13 fingers each, the fewest that keep the offset estimate under its 2.4 mV maximum. The ac-path diode Ma1 is one finger of the inverter's 2.135/1 um. The injection devices Mx and My repeat the cascode finger of 3.14/1 um, and the reference's nfets MN1, MN2 and MPD are given at the second stage's finger of 3.795/2 um. The record then holds 12 distinct finger sizes instead of 16, and `torab check` refuses more than 12, because each finger size costs a finger cell of about 1 KB in the amplifier's GDS. The output device M3 is 2 fingers of 5.47/0.15 um, at the kit's shortest length.
 
 The currents that follow from the finger counts are written into the record (`id_ua`), together with each device's nets. The folding current is then 0.725 uA, the inverter current 1 uA, the second stage's 1.5 uA, the output current 33 uA and the current of Ma1 0.25 uA, so A2h is close to the current ratio (I2 + Ia) / Ia1.
 
-The input pair takes the fewest 10 um fingers per side that bring the offset estimate to 2 mV, and then gives fingers back until the cascode bias can hold every saturated device 0.1 V over its Vdsat at all 18 points (tt, ss and ff, -40 C, 27 C and 125 C, 1.2 V and 1.08 V), as long as the offset stays under 2.4 mV. A wide pair sits low at ff and 125 C and squeezes the pair and its sink (design review S16). The current of the ncas diode is given (1.75 uA), because the gate of the reference's resistor MRC hangs on ncas and that current therefore takes part in setting the reference's. Cm and Cx then take the unit count that gives the GBW target of 0.88 MHz at tt, the point is checked against the bound (17), and units are added until the node model with the wiring budget shows 60 degrees at tt and 55 degrees at ss and ff, 4 dB of gain margin, and a closed loop that settles. That gives 17 units.
+The input pair takes the fewest 10 um fingers per side that bring the offset estimate to 2 mV, and then gives fingers back until the cascode bias can hold every saturated device 0.1 V over its Vdsat at all 18 points (tt, ss and ff, -40 C, 27 C and 125 C, 1.2 V and 1.08 V), as long as the offset stays under 2.4 mV. A wide pair sits low at ff and 125 C and squeezes the pair and its sink (design review S16). The current of the ncas diode is given (1.75 uA), because the gate of the reference's resistor MRC hangs on ncas and that current therefore takes part in setting the reference's. Cm and Cx then take the unit count that gives the GBW target of 0.88 MHz at tt, the point is checked against the bound (17), and units are added until the node model with the wiring budget shows 60 degrees at tt and 59 degrees at ss and ff, and a closed loop that settles. The node model must also show 7 dB of gain margin at tt, ss and ff at 27 C and 1.2 V, and at -40 C on both supplies, where the loop is fastest. That gives 17 units. The corner goal of 59 degrees is above the specification's 50 because the node model from the tables reads about 7 degrees above the loop bench at ff with the budget (59.7 against 53.0 degrees), and the study copy must keep 52 degrees there.
 
 ## Unity-gain frequency at the low supply
 
 Row low_supply_yield asks for 0.5 MHz of unity-gain frequency at ss, 27 C and 1.08 V in 38 of 40 mismatch samples, and the reference current there was 0.80 times its value at 1.2 V, mostly because the triode resistor MR had its gate on VDD. With a GBW target of 0.74 MHz (19 Cm units) and the reference at the study's 4/2.5 um pfets, the schematic gave 0.41 to 0.55 MHz over the 40 samples (2 of 40 met, `signoff sim signoff/acbc.toml loop --schematic --corner ss`). The GBW target is now 0.88 MHz, and the reference's pfets MP1, MP2 and the nbias feed MFN are 8 fingers of 4/2.5 um each. Sixteen fingers cut the spread further, but at ff and 125 C they left MP2 so little Vsd in weak inversion that the mirror MP1 to MP2 lost its ratio and Iq rose by 6 uA.
 
-Once every transistor carries its drain and source areas and the wiring budget is on the nets, the phase margin at ff and the unity-gain frequency at ss and 1.08 V pull against each other, because both follow gm1 / Cm and the two points lie a factor of about 2 apart. The targets are 52 degrees at ff, 0.57 MHz nominal at ss and 1.08 V, and 40 of 40 samples there. These attempts were run with `signoff sim signoff/acbc.toml loop` on copies of the schematic. The first three used the extracted pair, sinks and load (with their own wiring) and a smaller routing estimate of about 250 fF in all, the last the budget of `designs/wiring.toml` (1587 fF).
+Once every transistor carries its drain and source areas and the wiring budget is on the nets, the phase margin at ff and the unity-gain frequency at ss and 1.08 V pull against each other, because both follow gm1 / Cm and the two points lie a factor of about 2 apart. The targets with the budget are 52 degrees at ff, 0.57 MHz nominal at ss and 1.08 V, 40 of 40 samples there with a sigma of 0.025 MHz or less over 300 samples, and a factor of 1.75 or less between the unity-gain frequencies at ff and 1.2 V and at ss and 1.08 V. These attempts on Cm, Ca and the resistor were run with `signoff sim signoff/acbc.toml loop` on copies of the schematic before the limit cycle was found. The first three used the extracted pair, sinks and load (with their own wiring) and a smaller routing estimate of about 250 fF in all, the last the budget of `designs/wiring.toml` (1587 fF).
 
 | attempt | PM at ff (deg) | UGF at ss, 1.08 V (MHz) | what limits it |
 |---|---|---|---|
@@ -35,11 +35,37 @@ Once every transistor carries its drain and source areas and the wiring budget i
 | the same with the budget, Cm 17 | 49.3 | 0.577 | the wiring budget |
 | the same with the budget, Cm 18 | 52.4 | 0.543 | 36 of 40 samples on the plain schematic |
 
-The record keeps the split resistor and 17 units. It is the one that meets every binding row on the plain schematic (40 of 40 samples at ss and 1.08 V, 0.561 MHz nominal), and with the budget it misses the phase margin at ff (49.3 degrees). Eighteen units meet 52 degrees with the budget but leave the plain schematic 36 of 40 samples. The study "Wiring budget" gives the figures of the committed record with the budget.
+The record keeps the split resistor and 17 units. The changes that removed the limit cycle (section "Limit cycle with the wiring budget") also moved the mirror pole of n1a and the output pole up, and with them the study copy keeps 53.0 degrees at ff. The section "Corner spread of the unity-gain frequency" gives where the remaining spread arises.
+
+## Corner spread of the unity-gain frequency
+
+The unity-gain frequency is gm1 / (2 pi Cm) times a factor of the loop's shape, and gm1 is the tail current times the pair's share and its gm/Id. The table splits the ratio between ff at 1.2 V and ss at 1.08 V (both 27 C) into those steps. The currents and gm come from `signoff sim signoff/acbc.toml op --schematic` on the study copy with the budget, Cm from an ac run of the `mim_cm` cell with the models of each corner, and the unity-gain frequency from the loop bench on the same copy (study "Wiring budget"). The product of the factors is the ratio of the unity-gain frequencies.
+
+| step | figure | c3f94b2, ss 1.08 V | c3f94b2, ff 1.2 V | factor | now, ss 1.08 V | now, ff 1.2 V | factor |
+|---|---|---|---|---|---|---|---|
+| reference branch | Id(MP2) | 0.735 uA | 1.105 uA | 1.503 | 0.735 uA | 1.105 uA | 1.503 |
+| mirror chain to the tail | Id(M10) / Id(MP2) | 1.773 | 1.938 | 1.093 | 1.773 | 1.938 | 1.093 |
+| pair gm/Id | gm(M12) / Id(M12) | 21.48 /V | 19.99 /V | 0.930 | 21.49 /V | 20.00 /V | 0.930 |
+| pair current share | Id(M12) / Id(M10) | 0.498 | 0.498 | 1.000 | 0.495 | 0.495 | 0.999 |
+| MIM corner | Cm at ss over Cm at ff | 3.979 pF | 3.059 pF | 1.301 | 3.979 pF | 3.059 pF | 1.301 |
+| loop shape | UGF / (gm1 / (2 pi Cm)) | 1.035 | 1.071 | 1.035 | 1.020 | 1.029 | 1.009 |
+| product | UGF | 0.577 MHz | 1.187 MHz | 2.056 | 0.566 MHz | 1.134 MHz | 2.004 |
+
+The c3f94b2 columns come from the study "Wiring budget" run on that commit's schematic and record, kept beside the study under the commit's name, and the present ones from the study itself.
+
+The reference branch gives the largest share. MP2's current moves with the kit's corner through the threshold of the reference's nfets and with the supply through MR's gate on VDD, which alone gives about 1.18 of the 1.50 (the reference's scale between 1.08 V and 1.2 V at one corner in the targets). Each mirror step from MP2 to the tail (MFN, MBN and MFP, MBP to M10) adds about 3 percent, from channel-length modulation at Vds that differ between the diode and its copy. Cm is 30 percent larger at ss than at ff in the kit's models, and that part cannot be narrowed by the bias. The smaller gates on v2 and va and the shorter load took the loop-shape factor from 1.035 to 1.009, so the factor fell from 2.056 to 2.004. Three attempts to narrow the reference's share were run on copies of the schematic with the budget (`signoff sim signoff/acbc.toml loop` and `op` at ff and 1.2 V and at ss and 1.08 V, and 40 and 300 samples at ss and 1.08 V).
+
+| attempt | factor | UGF at ss, 1.08 V (MHz) | what limits it |
+|---|---|---|---|
+| resistor on ncas alone (MR removed, MRC 5 fingers of 0.6/8 um) | 1.68 | | a sigma of 0.060 MHz over 40 samples, Iq 66 uA at ff and 125 C, and the current steps through the positive feedback of ncas, whose loop gain is about 0.65 |
+| MR's gate on a clamped node (MFR 2 fingers of 4/2.5 um from pgate into two stacked diodes of 3.795/2 um), MR 0.6/20 um, MRC 5 fingers of 0.6/10 um, MBC 4 fingers of 0.42/6.8 um, load 11 fingers, Cm 17 | 1.74 | 0.585 | 40 of 40, 53.6 degrees at ff and Iq at most 54.6 uA, but a sigma of 0.043 MHz over 300 samples (294 met), 0.107 V of headroom in the schematic where the node model predicts 0.066 to 0.087 V at -40 C, so `torab size` refuses it, and 4 more devices. A wide MBC (2/8 um) gave 1.82, because the narrow diode's threshold lies 52 mV off the wide table |
+| longer mirrors, the reference's pfets at 4/5 um, and the pbias family at L = 8 um besides | 1.949, 1.927 | 0.551 | the load can no longer share the reference's finger within 12 finger sizes, and Ma0 keeps 0.088 V at ff, 125 C and 1.08 V |
+
+For the sigma over 300 samples the reference's pfets twice as wide gave 0.0356 MHz with Iq 61.4 uA at ff and 125 C, and the reference's pfets at L = 5 um 0.0365 MHz. An MBC of 16 times the area gave 0.0278 MHz but a nominal 0.545 MHz. None meets 0.025 MHz. The spread factor, the sigma, the nominal unity-gain frequency at ss and 1.08 V and the yield with the budget therefore stay listed in `signoff/pending` with their best figures.
 
 ## Bias reference
 
-The reference, its start-up leg and the pfet MFN that feeds the nbias diode are given in the targets (`[fixed]`) from the study "Start-up leg for the bias reference": the native nfet_03v3_nvt MSU at 0.5/0.8 um from pgate to ngate with its gate on kick, three pull-up pfets MPU1 to MPU3 at 0.42/20 um, MP1 and MP2 at 8 fingers of 4/2.5 um, MN1 at 8 and MN2 at 32 fingers of 3.795/2 um, and the pull-down MPD at 4 fingers of 3.795/2 um. The resistor is split. MR (0.6/10 um) has its gate on VDD, and MRC (3 fingers of 0.6/10 um) beside it has its gate on ncas, which the reference itself feeds through MFC. At tt, 27 C and 1.2 V the two carry 0.49 uA each, and at 1.08 V MRC carries 0.43 uA against MR's 0.40 uA, so only part of the resistance follows VDD. A resistor on ncas alone left the branch current 14 percent apart between 1.08 V and 1.2 V instead of 23 percent, but made it rise with temperature, so that Iq reached 70.1 uA at ff, 125 C and 1.2 V. The split keeps Iq between 61.0 uA (ff, -40 C) and 57.4 uA (ff, 125 C) at 1.2 V, and the branch current falls by 15 percent from 1.2 V to 1.08 V at tt. MRC's gate adds a loop of positive feedback through ncas. The operating point holds at all 18 points, and every power-up run of the plain schematic starts. The pbias diode is fed by MFP, a copy of the nbias diode MBN at L = 8 um. The ncas diode is fed by MFC, a pfet on pgate made of MP2's finger, because the kit's models are binned by finger width and a wider finger carries a different current density in weak inversion (one 7 um finger gave 1.49 uA where 1.75 uA was drawn).
+The reference, its start-up leg and the pfet MFN that feeds the nbias diode are given in the targets (`[fixed]`) from the study "Start-up leg for the bias reference": the native nfet_03v3_nvt MSU at 0.5/0.8 um from pgate to ngate with its gate on kick, three pull-up pfets MPU1 to MPU3 at 0.42/20 um, MP1 and MP2 at 8 fingers of 4/2.5 um, MN1 at 8 and MN2 at 32 fingers of 3.795/2 um, and the pull-down MPD at 4 fingers of 3.795/2 um. The resistor is split. MR (0.6/10 um) has its gate on VDD, and MRC (3 fingers of 0.6/10 um) beside it has its gate on ncas, which the reference itself feeds through MFC. At tt, 27 C and 1.2 V the two carry 0.49 uA each, and at 1.08 V MRC carries 0.43 uA against MR's 0.40 uA, so only part of the resistance follows VDD. A resistor on ncas alone left the branch current 14 percent apart between 1.08 V and 1.2 V instead of 23 percent, but made it rise with temperature, so that Iq reached 70.1 uA at ff, 125 C and 1.2 V. The split keeps Iq between 60.3 uA (ff, -40 C) and 56.9 uA (ff, 125 C) at 1.2 V, and the branch current falls by 15 percent from 1.2 V to 1.08 V at tt. MRC's gate adds a loop of positive feedback through ncas. The operating point holds at all 18 points, and every power-up run of the plain schematic starts. The pbias diode is fed by MFP, a copy of the nbias diode MBN at L = 8 um. The ncas diode is fed by MFC, a pfet on pgate made of MP2's finger, because the kit's models are binned by finger width and a wider finger carries a different current density in weak inversion (one 7 um finger gave 1.49 uA where 1.75 uA was drawn).
 
 The node model leaves the reference out, and the reference current at each of the 18 points is scaled by the drain current of MP2 in the schematic's operating point against its value at tt, 27 C and 1.2 V, from 0.741 (ss, 125 C, 1.08 V) to 1.285 (ff, -40 C, 1.2 V). Every current of the amplifier is taken to follow that ratio.
 
@@ -47,13 +73,39 @@ The node model leaves the reference out, and the reference current at each of th
 
 The node model is a linear network of every device's gm, gds, gate capacitance (cgg and cgd from the tables) and an estimated drain junction capacitance, with the MIM arrays, their bottom-plate capacitance and the wiring. The wiring is read from the budget `designs/wiring.toml` (or the file that `--wiring` names), which gives a capacitance to ground for every signal and bias net, and each inner node of the network gets its net's value. An inner node that the budget does not name is an error. The bias nets are ac ground in the network, so their values do not enter it. The study "Wiring budget" explains the values and sets the budget against a copy of the schematic. The loop is broken at the gate of M11, whose gate capacitance is copied onto OUT, and the phase margin is the smallest over every downward 0 dB crossing. The same network is written as an ngspice deck, and a test requires both to agree within 2 percent and 2 degrees at tt, ss and ff.
 
-Without Ca the second stage is an integrator, and the node model of the committed record crosses 0 dB twice at tt, at 0.87 MHz with 77 degrees and at 3.9 MHz with -130 degrees, so the margin over every crossing fails it. A margin read at the input can still miss a pole pair in the right half-plane of an inner loop: with the second stage at L = 4 um the same model crossed only once, at 0.73 MHz with 79 degrees, while the closed buffer grew without bound. The procedure therefore also steps the supply of the closed buffer for 20 us and refuses a record whose ripple on OUT grows.
+Without Ca the second stage is an integrator, and the node model of the committed record crosses 0 dB twice at tt, at 0.83 MHz with 78 degrees and at 4.3 MHz with a phase 25 degrees above 0, so the margin over every crossing fails it. A phase above 0 degrees at a downward crossing, which only a loop with poles in the right half-plane reaches, counts as the negative margin that it lies from -180 degrees (-155 degrees here). A margin read at the input can still miss a pole pair in the right half-plane of an inner loop: with the second stage at L = 4 um the same model crossed only once, at 0.73 MHz with 79 degrees, while the closed buffer grew without bound. The procedure therefore also steps the supply of the closed buffer for 20 us and refuses a record whose ripple on OUT grows.
 
 ## Gain margin
 
 The first schematic had its second stage (Mi0, M2, Ma) at L = 4 um. Their gates load vi, whose only conductance is the diode Mi0 at 1 uA, and put a pole near 2.5 MHz inside the loop. The node model and an ac run of the schematic both showed a phase margin of 58 to 72 degrees but only 2.5 to 6 dB of gain margin, and the schematic, once started from a VDD ramp or stepped by 0.2 V, fell into a limit cycle near 1 MHz in which v2 swung between 0 V and 0.8 V. The second stage now runs at L = 2 um, which puts the vi pole near 10 MHz, and at 1.5 uA, which keeps R2 over 2 MOhm at that length. `torab size` required 7 dB of gain margin in the node model at tt, ss and ff, read where the phase first falls through -180 degrees above the unity-gain frequency. On the schematic, ac runs of the loop broken by a large inductor give 9.5 to 13.2 dB at tt, ss and ff at 27 C and 1.2 V and at ss, -40 C and 125 C at 1.08 V, and every run of `signoff sim signoff/acbc.toml powerup --schematic` settles.
 
-With the wiring budget no Cm under 24 units leaves 7 dB in the node model, and 24 units put the unity-gain frequency at ss under 0.5 MHz. The goal is therefore 4 dB, which 17 units meet (4.4 dB at ff in the node model). The plain schematic starts at every one of the 18 power-up points and settles after the 0.2 V steps. The study copy with the budget does not. After the 1 us ramp at 9 of the 18 points (every point at -40 C, ss at 27 C, and ff at 27 C and 1.08 V), OUT and Iq swing in a limit cycle near 2.5 MHz, with OUT about 70 mV off INP 100 us after the ramp (`signoff sim signoff/acbc.toml powerup --schematic` on the study copy). The slow ramp starts at every point. That is listed as an open item (`torab:miss:wiring_limit_cycle`) until the extracted amplifier gives the real wiring.
+With the wiring budget on the nets, the earlier sizing (M3 at 4 fingers of 8.965/0.5 um, Ma1 at 5.58/4 um and the load at 7 fingers of 5.58/4 um) left no Cm under 24 units with 7 dB in the node model, and the goal had been eased to 4 dB. It is 7 dB again, at tt, ss and ff at 27 C and 1.2 V and at -40 C at 1.08 V and 1.2 V.
+
+## Limit cycle with the wiring budget
+
+With the earlier sizing and the budget, the study copy did not start at 9 of the 18 power-up points (every point at -40 C, ss at 27 C at both supplies, ff at 27 C and 1.08 V), although its gain margin at rest was 4.5 to 7.1 dB and the plain schematic started everywhere. Its rising 0.4 V step of the step bench did not settle at tt, ss or ff either. The study "Limit cycle after power-up" (`sh studies/limitcycle/run.sh`) reproduces it and probes the loop at the states that the cycle passes through.
+
+At ss, 27 C and 1.2 V the fast ramp of the earlier sizing ends in a relaxation cycle at 1.170 MHz, with OUT between 0.332 and 0.449 V and the supply current between 26 and 61 uA against 42 uA at rest. In each period the diode Ma1, which carries only about a quarter of Ma's current at rest, is cut off for about a third of the time. The node va then rises to 1.12 V, v2 follows through Ca to 0.71 V, and M3 fires pulses of up to 327 uA and is nearly off for the rest of the period (v2 at 0.09 V, a mean of 0.29 V against 0.55 V at rest). The output stage works in class C instead of class AB. In the operating point of the earlier sizing Ma1's share of Ma's current was 0.20 to 0.31 over the 18 points, lowest at -40 C, where every point failed.
+
+The loop bench at held states shows which loop gives way. With the budget, holding Ma1 at a fifth of its rest current by a dc current into va takes the gain margin of the main loop from 6.9 dB to 0.4 dB, and at 15 percent it crosses 0 dB twice with a negative margin. Drawing 25 uA from OUT, which leaves M3 at 6 uA, halves the phase margin to 35 degrees and brings the -180 degree point down to 1.05 MHz. With both, the unity-gain frequency (1.145 MHz) and the -180 degree point (1.155 MHz) nearly meet, within 25 kHz of the cycle's frequency. The inner Miller loop, broken on its own with the main loop open in ac, keeps a positive phase margin in every state, so the cycle is the main loop losing its margin at the states that the large signal visits. The gain margin at rest does not predict it, which is why 7 dB is kept as a goal at every corner and at -40 C.
+
+The redesigned copy keeps 2.3 to 2.9 dB more gain margin at the same held states, and with 25 uA drawn from OUT its phase margin stays at 37 degrees or more. Its margin is still not unconditional: with Ma1 held at a tenth of its rest current and no current drawn from OUT, its main loop also crosses 0 dB twice (-0.9 dB). After the fast ramp Ma1 never falls that low, and the copy settles.
+
+The cure is less capacitance at the two ends of Ca, so that the boosting path keeps its phase when Ma1 runs starved. M3 moved from L = 0.5 um to the shortest length, 0.15 um, which takes its gate on v2 from about 81 fF to about 7 fF, and Ma1 from 5.58/4 um to one finger of 2.135/1 um, which takes about 70 fF to about 12 fF off va. The shorter M3 lowers the output stage's gain and with it the DC loop gain from about 114 dB to 97 to 101 dB on the schematic, against the row's 75 dB. The load mirror moved from 7 fingers of 5.58/4 um to 13 fingers of 4/2.5 um, because at L = 4 um its gates on n1a put the mirror pole close to the unity-gain frequency once the corner goal became 59 degrees. Its shorter length raises the systematic offset of the first stage from -0.32 mV to -0.96 mV at tt, 27 C and 1.2 V, and to -4.2 mV at ff, 125 C and 1.08 V (note "Operating point of the ACBC amplifier"). With these changes the study copy starts at every one of the 18 points, and the gain margin on its loop bench is 7.3 dB or more at every one of the nine points, against 4.5 dB before (study "Wiring budget").
+
+| point | c3f94b2: model | budget | plain | now: model | budget | plain |
+|---|---|---|---|---|---|---|
+| tt, 27 C, 1.2 V | 5.9 | 5.8 | 8.8 | 9.2 | 8.4 | 12.5 |
+| ss, 27 C, 1.2 V | 7.2 | 6.9 | 9.9 | 10.4 | 9.4 | 13.6 |
+| ff, 27 C, 1.2 V | 4.4 | 4.5 | 7.5 | 7.8 | 7.3 | 11.2 |
+| tt, -40 C, 1.08 V | 6.6 | 6.0 | 9.0 | 9.8 | 8.7 | 13.2 |
+| tt, -40 C, 1.2 V | 6.3 | 6.1 | 9.1 | 9.7 | 8.8 | 13.2 |
+| ss, -40 C, 1.08 V | 7.9 | 6.8 | 9.9 | 11.0 | 9.2 | 14.1 |
+| ss, -40 C, 1.2 V | 7.7 | 7.1 | 10.1 | 10.9 | 9.5 | 14.2 |
+| ff, -40 C, 1.08 V | 5.1 | 4.9 | 7.9 | 8.5 | 7.8 | 12.1 |
+| ff, -40 C, 1.2 V | 4.8 | 4.8 | 7.8 | 8.3 | 7.8 | 12.0 |
+
+The gain margins are in dB. The model columns are the node model from the gm/Id tables with the budget, as `torab size` judges them, and the bench columns are read from the loop bench's loop.dat (`make wiring-study`, and the same study on the schematic of c3f94b2). With the whole budget 1.25 times larger the least gain margin falls to 6.5 dB at ff, 27 C and 1.2 V, and the phase margin at ff to 51.5 degrees (section "Sensitivity to a larger budget" of the study). The earlier sizing had 3.9 dB and 47.4 degrees there.
 
 ## Predicted figures of the committed record
 
@@ -62,33 +114,33 @@ These figures were printed by `make record` (`torab size`) from the committed ta
 | figure | tt | ss | ff |
 |---|---|---|---|
 | GBW = gm1 / (2 pi Cm) | 0.843 MHz | 0.670 MHz | 1.062 MHz |
-| unity-gain frequency of the loop | 0.875 MHz | 0.685 MHz | 1.129 MHz |
-| p_nd2 = (Ai A2h gm3 + gmf) / (2 pi CL) | 4.30 MHz | 3.92 MHz | 4.68 MHz |
-| p_nd3 = 1 / (2 pi Ra C2) | 4.02 MHz | 3.76 MHz | 4.27 MHz |
-| phase margin, node model | 62.1 deg | 66.9 deg | 55.5 deg |
-| phase margin, equation (25) | 78.9 deg | 80.3 deg | 77.2 deg |
-| gain margin, node model | 5.9 dB | 7.2 dB | 4.4 dB |
-| DC loop gain | 114.6 dB | 114.4 dB | 114.7 dB |
-| supply rejection at 10 kHz | 62.9 dB | 60.0 dB | 65.4 dB |
+| unity-gain frequency of the loop | 0.846 MHz | 0.668 MHz | 1.075 MHz |
+| p_nd2 = (Ai A2h gm3 + gmf) / (2 pi CL) | 3.91 MHz | 3.62 MHz | 4.18 MHz |
+| p_nd3 = 1 / (2 pi Ra C2) | 8.78 MHz | 8.03 MHz | 9.50 MHz |
+| phase margin, node model | 65.1 deg | 69.0 deg | 59.7 deg |
+| phase margin, equation (25) | 77.9 deg | 79.5 deg | 75.8 deg |
+| gain margin, node model | 9.2 dB | 10.4 dB | 7.8 dB |
+| DC loop gain | 99.3 dB | 100.2 dB | 98.4 dB |
+| supply rejection at 10 kHz | 63.3 dB | 60.3 dB | 65.9 dB |
 | Iq | 45.9 uA | 40.7 uA | 51.6 uA |
 | Ai = gm(Mi) / gm(Mi0) | 0.523 | 0.550 | 0.495 |
-| A2h | 14.5 | 14.0 | 15.2 |
+| A2h | 13.2 | 12.9 | 13.5 |
 
-At tt, gm1 is 18.5 uS, Cm 3.50 pF (17 units of 10 by 10 um), Ca 2.06 pF, C1 0.35 pF, C2 0.15 pF with the budget, R2 2.58 MOhm and Ra 264 kOhm. The offset estimate is 2.18 mV (pair 1.06 mV, sinks 0.56 mV, load 0.95 mV, injection sinks 0.20 mV, the root sum of squares times the square root of 2), over the 2 mV design goal and under the 3 mV limit. The least headroom is 0.105 V (M13 at ss, -40 C, 1.08 V). Mi holds 83 percent of the variance of the output current in the estimate, which counts the output current path alone. The operating-point table of the schematic (note "Operating point of the ACBC amplifier") gives the measured figures beside these, including each device's share of the variance of the whole Iq.
+At tt, gm1 is 18.5 uS, Cm 3.50 pF (17 units of 10 by 10 um), Ca 2.06 pF, C1 0.35 pF, C2 0.08 pF with the budget, R2 2.58 MOhm and Ra 239 kOhm. The offset estimate is 2.36 mV (pair 1.06 mV, sinks 0.56 mV, load 1.14 mV, injection sinks 0.20 mV, the root sum of squares times the square root of 2), over the 2 mV design goal and under the 2.4 mV maximum and the 3 mV limit. The least headroom in the node model is 0.102 V (M11 at ff, 125 C, 1.2 V, and Ma0 at ff, 125 C, 1.08 V). Mi holds 83 percent of the variance of the output current in the estimate, which counts the output current path alone. The operating-point table of the schematic (note "Operating point of the ACBC amplifier") gives the measured figures beside these, including each device's share of the variance of the whole Iq.
 
 ## Limits of the estimate
 
-- A2h comes out at 14.5 rather than 8, because Ma1 at 5.58/4 um runs at a lower gm/Id than M2 and Ma, which keeps Ma0 0.1 V over its Vdsat at ff and 125 C.
+- A2h comes out at 13.2 rather than 8, because Ma1 on the inverter's finger of 2.135/1 um runs at a lower gm/Id than M2 and Ma, which keeps Ma0 0.1 V over its Vdsat at ff and 125 C.
 - The reference's current at each point is scaled by MP2's current in the schematic's operating point, and every other current is taken to follow it (note "Operating point of the ACBC amplifier").
 - Cascode body effect enters the node voltages through the tables' 0.2 V body-bias curves, but the node model leaves out gmb.
 - The tables are swept at 5 um fingers. The kit's models are binned by width, and ngspice puts the Vsg of the pair's 10 um fingers 10 mV above the table's value at the same current density (test `table_bias_of_the_pair_agrees_with_ngspice`, 0.293 V against 0.283 V). The cascode M16 at 3.14 um agrees within 5 mV.
 - The node model's drain junction capacitance is an estimate per um of finger width, while the schematic's transistors carry their drawn drain and source areas.
 - The bound (17) leans on (16), which leaves out the zero that cancels p_nd1, so it is more cautious than (5): at the paper's point with gm1 at twice the bound, (5) still shows 28 degrees.
-- Equation (5) reads 2.8 degrees above the exact Fig. 1 circuit at the record's point, because assumptions (2) to (4) hold only loosely there (R2 / Ra about 10, Cm / C1 about 12, Ca / C2 about 21). That comparison is a listed miss (`torab:miss:eq5_at_record`).
+- Equation (5) reads 2.7 degrees and 2.4 percent above the exact Fig. 1 circuit at the record's point, because assumptions (2) to (4) hold only loosely there (R2 / Ra about 11, Cm / C1 about 10, Ca / C2 about 27). That comparison is a listed miss (`torab:miss:eq5_at_record`).
 
 ## The gm/Id tables
 
-`designs/gmid/sweep.sh` runs one ngspice job at a time over the kit's combined sky130 models and writes one table for each transistor type: nfet_01v8_lvt (L of 0.5, 1, 1.7, 2, 4 and 8 um, with 0.2 V of body bias too at 1 um for the cascodes), pfet_01v8_lvt (L of 1, 4 and 20 um) and nfet_03v3_nvt (L = 0.8 um), each at tt, ss and ff and at -40 C, 27 C and 125 C. The gate sweeps in 25 mV steps at |Vds| = 0.6 V with gmin lowered to 1 fS. Run `make tables` after a change of the kit, then `make record`.
+`designs/gmid/sweep.sh` runs one ngspice job at a time over the kit's combined sky130 models and writes one table for each transistor type: nfet_01v8_lvt (L of 0.15, 0.5, 1, 1.7, 2, 4 and 8 um, with 0.2 V of body bias too at 1 um for the cascodes), pfet_01v8_lvt (L of 1, 2.5, 4 and 20 um) and nfet_03v3_nvt (L = 0.8 um), each at tt, ss and ff and at -40 C, 27 C and 125 C. The gate sweeps in 25 mV steps at |Vds| = 0.6 V with gmin lowered to 1 fS. Run `make tables` after a change of the kit, then `make record`.
 
 ## Paper check
 
