@@ -14,6 +14,10 @@ from postdata import Garbled, read_vectors, run_folder
 IQ_MIN_UA = 5.0
 OUT_BAND_V = 0.05
 
+# A limit cycle can swing OUT by 80 mV without leaving the 50 mV band, so OUT must also span
+# no more than 5 mV over the window. A running OUT settles within 1 mV before the window.
+OUT_SPAN_V = 5e-3
+
 # A fast ramp charges xs through Cx, and OUT then needs up to about 45 us to settle within
 # 1 mV, so the judging window starts well after that
 JUDGE_AFTER_S = 100e-6
@@ -41,9 +45,11 @@ def judge(data, path):
         raise Garbled(f"{path}: the run ends {(time[-1] - ramp_end) * 1e6:.1f} us after its ramp, too early to judge")
     iq_ua = [-data["i(vdd)"][i] * 1e6 for i in window]
     error_v = [abs(data["v(out)"][i] - data["v(inp)"][i]) for i in window]
-    started = min(iq_ua) > IQ_MIN_UA and max(error_v) <= OUT_BAND_V
+    out_window = [data["v(out)"][i] for i in window]
+    span_v = max(out_window) - min(out_window)
+    started = min(iq_ua) > IQ_MIN_UA and max(error_v) <= OUT_BAND_V and span_v <= OUT_SPAN_V
 
-    figures = {"iq_ua": iq_ua[-1], "error_mv": max(error_v) * 1e3}
+    figures = {"iq_ua": iq_ua[-1], "error_mv": max(error_v) * 1e3, "span_mv": span_v * 1e3}
     if started:
         # Reference within 10 percent of its final current for good, read from the drop
         # across MR; MR's resistance follows VDD during the ramp, so an earlier time is rough
@@ -78,6 +84,7 @@ def main():
         print(f"started_{name} = {int(started)}")
         print(f"iq_{name}_ua = {figures['iq_ua']:.6g}")
         print(f"error_{name}_mv = {figures['error_mv']:.6g}")
+        print(f"span_{name}_mv = {figures['span_mv']:.6g}")
         if started:
             print(f"reference_{name}_us = {figures['reference_us']:.6g}")
             print(f"settle_{name}_us = {figures['settle_us']:.6g}")

@@ -26,7 +26,7 @@ The plan of the amplifier was reviewed once before any design work, by reviewers
      - serious
      - With the gates of Mi and M30 on v1, the n1a pole near 5 MHz and the doublet left uncancelled, the phase margin was about 50 degrees at tt with 12 uA in the output stage and 44 degrees at ss with low MIM capacitance. A2h fell from 8 to 6.3 at a low bias.
      - Output stage at 20 uA, Ma1 in weak inversion with Ma0 beside it so that A2h is a current ratio, and sizing for 60 degrees at tt and 55 degrees at ss and ff from a node model of the whole amplifier.
-     - Partly built. The design procedure adds Cm units until the node model predicts 60 degrees at tt and 59 degrees at ss and ff, with 7 dB of gain margin at tt, ss and ff and at -40 C on both supplies. On the schematic the loop bench gives 63.9, 68.7 and 57.9 degrees at tt, ss and ff at 27 C and 1.2 V, with 12.5, 13.6 and 11.2 dB of gain margin (note "Loop gain of the ACBC amplifier"), and 38 of the 40 mismatch samples at ss and 1.08 V meet the four rows together, the row's least. Not built yet: the crossing with ss transistors and low capacitance.
+     - Partly built. The design procedure adds Cm units until the node model predicts 60 degrees at tt and 59 degrees at ss and ff, with 7 dB of gain margin at each of the 18 points. On the schematic the loop bench gives 64.0, 67.8 and 59.6 degrees at tt, ss and ff at 27 C and 1.2 V, with 12.8, 14.0 and 11.6 dB of gain margin (note "Loop gain of the ACBC amplifier"), and 38 of the 40 mismatch samples at ss and 1.08 V meet the four rows together, the row's least. Not built yet: the crossing with ss transistors and low capacitance.
    * - R4
      - serious
      - Without Ca the loop gain crosses 0 dB three times (1.04 MHz at 89 degrees, 4.8 MHz at 51, 5.5 MHz at -27). A margin read at the first crossing passes both the ca_open fault and an amplifier that oscillates. Cutting only one side of Ca leaves a floating plate, and a run that does not converge is no catch.
@@ -116,7 +116,7 @@ The plan of the amplifier was reviewed once before any design work, by reviewers
      - serious
      - Mi of 20 um2 at M30's L puts about 600 um2 of gate on v1 and cut the phase margin at ff from 53.4 to 45.2 degrees, while the bias chain dominates the spread of Iq.
      - The 20 um2 rule is withdrawn. M30's gate counts in C1, and the design procedure prints each device's share of the Iq variance at tt.
-     - Partly built. M30's gate is part of C1 in the node model (0.27 pF at tt). The schematic's sensitivities put 46 percent of the variance of Iq on Mi (2.135/1 um) and 24 percent on MP2, once the reference's pfets were widened eight times for the low-supply row, and Iq is 60.3 uA at ff, -40 C, 1.2 V, over 60 uA, listed as ``torab:crossing:iq_ff_cold``. With M30's gate on v1 the schematic keeps 57.9 degrees at ff, 27 C and 1.2 V on the loop bench. Not built yet: the Iq range of the offset samples and the crossing with ss transistors and low capacitance.
+     - Partly built. M30's gate is part of C1 in the node model (0.27 pF at tt). The schematic's sensitivities put 46 percent of the variance of Iq on Mi (2.135/1 um) and 24 percent on MP2, once the reference's pfets were widened eight times for the low-supply row, and Iq is 60.3 uA at ff, -40 C, 1.2 V, over 60 uA, listed as ``torab:crossing:iq_ff_cold``. With M30's gate on v1 the schematic keeps 59.6 degrees at ff, 27 C and 1.2 V on the loop bench. Not built yet: the Iq range of the offset samples and the crossing with ss transistors and low capacitance.
    * - S12
      - serious
      - After a 1 us ramp, Cx lifts xs, and OUT takes 16.6 to 43.0 us to come within 1 mV.
@@ -126,7 +126,7 @@ The plan of the amplifier was reviewed once before any design work, by reviewers
      - minor
      - The offset hand sum left out the square root of 2 for the two devices of each pair.
      - Budget corrected to 2.2 mV.
-     - Built. The design procedure and the operating-point table both multiply the root sum of squares by the square root of 2; a test checks the table's budget against a hand sum of three pairs within 1 percent. The 40 samples at each corner measure 0.83 to 0.86 times the table's budget of 2.27 mV.
+     - Built. The design procedure and the operating-point table both multiply the root sum of squares by the square root of 2; a test checks the table's budget against a hand sum of three pairs within 1 percent. The 40 samples at each corner measure 0.83 to 0.85 times the table's budget of 2.27 mV.
    * - S14
      - minor
      - p_nd2 and rule (26) left out the inverter gain gm(Mi) / gm(Mi0).
@@ -136,22 +136,22 @@ The plan of the amplifier was reviewed once before any design work, by reviewers
      - minor
      - The slew rate of the sizing misses the 0.3 V/us stretch row at ss.
      - The row stays listed with its figure.
-     - Built on the schematic. The rising slew rate is 0.299 V/us at ss with high capacitance, 0.368 at tt and 0.449 at ff, and the falling one 0.317, 0.402 and 0.506 V/us. The stretch row slew_rise stays listed with its figure. After the rising step OUT overshoots by 58 to 77 mV and rings for about 5 us, which is listed as ``torab:miss:step_ringing``; the falling step does not overshoot.
+     - Built on the schematic. The rising slew rate is 0.298 V/us at ss with high capacitance, 0.366 at tt and 0.447 at ff, and the falling one 0.318, 0.399 and 0.503 V/us. The stretch row slew_rise stays listed with its figure. After the rising step OUT overshoots by 59 to 76 mV and rings for about 5 us, which is listed as ``torab:miss:step_ringing``; the falling step does not overshoot.
    * - S16
      - serious
      - At ff and 125 C the pair device and its sink share the tail voltage, and with 10/16 um sinks no cascode bias gives both 0.1 V.
      - Sinks in deeper weak inversion from a bias diode of the same L, ncas from a short diode, Mi at 3/1 um with M30 at 90/1 um, Ma1 at 5/2 um.
-     - Built on the schematic. The sinks run at gm/Id 22 at L = 8 um (8 fingers of 6.54 um each) from a diode of the same finger and length, ncas comes from a 0.42/1.7 um diode, Mi is 2.135/1 um with M30 at 33 such fingers, and Ma1 is one finger of Mi's size. On the schematic no saturated device keeps less than 0.106 V at the 18 points (Mx at ss, -40 C, 1.08 V), against 0.102 V predicted by the node model (M11 at ff, 125 C, 1.2 V). Not built yet: ``make crossings``.
+     - Built on the schematic. The sinks run at gm/Id 22 at L = 8 um (8 fingers of 6.54 um each) from a diode of the same finger and length, ncas comes from a 0.42/1.7 um diode, Mi is 2.135/1 um with M30 at 33 such fingers, and Ma1 is one narrow finger of 0.42/1 um at half of Ma's current. On the schematic no saturated device keeps less than 0.106 V at the 18 points (Mx at ss, -40 C, 1.08 V), against 0.102 V predicted by the node model (M11 at ff, 125 C, 1.2 V). Not built yet: ``make crossings``.
    * - L1
      - serious
      - The schematic gave no transistor its drain and source areas, so no junction capacitance was simulated. On a copy at ff the extracted primitives with their junction areas took the phase margin from 54.8 to 52.2 degrees, a low routing estimate to 51.5 and the undrawn cells' wiring to 49.9, and the low-supply yield at ss and 1.08 V fell to 38 of 40.
      - The crate writes ad, as, pd and ps of every finger from its diffusion strips, and the sizing is closed with the junctions and a per-net wiring budget, for 52 degrees at ff, 40 of 40 samples and a nominal unity-gain frequency of 0.57 MHz at ss and 1.08 V.
-     - Partly built. Every transistor of every generated schematic carries its four values from the strips that the rows draw, and ``make check-junctions`` compares them net by net with ``signoff extract`` on the five primitives with transistors, within 5 percent (every net agrees exactly). ``designs/wiring.toml`` gives 15 nets 1,587 fF in all, and the node model and ``torab size`` read it. The bias resistor is split between VDD and ncas and the record has 17 Cm units (note "Sizing the ACBC amplifier"). Since the sizing for the budget (rows W1 and W2), the plain schematic gives 63.9, 68.7 and 57.9 degrees at tt, ss and ff on the loop bench, with 38 of 40 samples at ss and 1.08 V. With the budget (study "Wiring budget") it gives 60.3, 66.0 and 53.0 degrees, 0.566 MHz nominal and 39 of 40 samples at ss and 1.08 V, and 292 of 300 samples with a sigma of 0.0329 MHz. Met: 52 degrees at ff. Not met: 40 of 40 samples and 0.57 MHz with the budget, listed in ``signoff/pending``. Not built yet: the row on the extracted netlist.
+     - Partly built. Every transistor of every generated schematic carries its four values from the strips that the rows draw, and ``make check-junctions`` compares them net by net with ``signoff extract`` on the five primitives with transistors, within 5 percent (every net agrees exactly). ``designs/wiring.toml`` gives 15 nets 1,587 fF in all, and the node model and ``torab size`` read it. The bias resistor is split between VDD and ncas and the record has 17 Cm units (note "Sizing the ACBC amplifier"). Since the sizing for the budget (rows W1, W2 and V1), the plain schematic gives 64.0, 67.8 and 59.6 degrees at tt, ss and ff on the loop bench, with 38 of 40 samples at ss and 1.08 V. With the budget (study "Wiring budget") it gives 60.5, 65.1 and 54.8 degrees, 0.568 MHz nominal and 39 of 40 samples at ss and 1.08 V, and 294 of 300 samples with a sigma of 0.0326 MHz. Met: 52 degrees at ff. Not met: 40 of 40 samples and 0.57 MHz with the budget, listed in ``signoff/pending``. Not built yet: the row on the extracted netlist.
    * - L2
      - serious
      - The GDS budget left out the finger cells. Sixteen finger sizes at about 1 KB each, and rows of single jumpers and vias, put the amplifier near 55 KB against 51,200 bytes.
      - One finger cell for each size shared by every row, jumpers and vias in pattern cells, few finger sizes, 38,000 bytes for the library of group cells and 49,000 bytes for the amplifier.
-     - Partly built. The load, the ac-path diode, the injection devices and the reference's nfets repeat another group's finger, so the record holds 12 distinct finger sizes instead of 16, and ``torab check`` refuses more than 12 (tests at 12 and 13). Not built yet: the shared finger cells, the pattern cells and the library budget, which come with the group cells.
+     - Partly built. The load, the injection devices and the reference's nfets repeat another group's finger, and the ac-path diode has a narrow finger of its own since V1, so the record holds 13 distinct finger sizes instead of 16, and ``torab check`` refuses more than 13 (tests at 13 and 14). Not built yet: the shared finger cells, the pattern cells and the library budget, which come with the group cells.
    * - L3
      - serious
      - Probe labels of inner nets in the top cell would fail the LEF check, which compared the LEF pins with every label.
@@ -170,10 +170,40 @@ The plan of the amplifier was reviewed once before any design work, by reviewers
    * - W1
      - serious
      - With the budget the study copy did not start at 9 of the 18 power-up points (every point at -40 C, ss at 27 C on both supplies, ff at 27 C and 1.08 V), and its rising 0.4 V step did not settle at tt, ss or ff. At ss, 27 C and 1.2 V the fast ramp ended in a relaxation cycle at 1.170 MHz, OUT between 0.332 and 0.449 V and the supply current between 26 and 61 uA against 42 uA at rest. The gain margin at rest was 4.5 to 7.1 dB, after the design procedure's goal had been eased to 4 dB. Ma1, the diode on va, carries about a quarter of Ma's current and is cut off for a third of each period. Holding Ma1 at a fifth of its rest current takes the main loop's gain margin from 6.9 to 0.4 dB, drawing 25 uA from OUT halves its phase margin, and with both its unity-gain frequency and its -180 degree point meet near 1.15 MHz. The Miller loop alone stays stable in every state.
-     - The gain-margin goal is 7 dB again, at tt, ss and ff at 27 C and at -40 C on both supplies, in the node model and on the loop bench with the budget. Less capacitance at the two ends of Ca: M3 at 2 fingers of 5.47/0.15 um instead of 4 of 8.965/0.5 um, Ma1 at one finger of 2.135/1 um instead of 5.58/4 um. The load at 13 fingers of 4/2.5 um for the phase margin at ff.
-     - Built on the schematic. ``torab size`` refuses a record whose node model has less than 7 dB at any of the nine points (tests at 6.9 and 7.0 dB, and the least margin picked in either order). The study "Limit cycle after power-up" (``sh studies/limitcycle/run.sh``) shows the cycle and the held-state margins on the sizing of c3f94b2 and on the present one. With the budget (study "Wiring budget") the copy starts at 18 of 18 points, every 0.4 V step settles, and the loop bench gives 7.3 dB or more at the nine points, 6.5 dB with the budget 1.25 times larger. The present sizing still loses its margin with Ma1 held at a tenth of its rest current (-0.9 dB), a state that the power-up run does not reach. The DC loop gain fell from about 114 to 97 to 101 dB and the systematic offset at tt from -0.32 to -0.96 mV. Not built yet: the power_up row on the extracted netlist.
+     - The gain-margin goal is 7 dB again, at tt, ss and ff at 27 C and at -40 C on both supplies, in the node model and on the loop bench with the budget. Less capacitance at the two ends of Ca: M3 at 2 fingers of 5.47/0.15 um instead of 4 of 8.965/0.5 um, Ma1 at one finger of 2.135/1 um instead of 5.58/4 um, and since V1 at one finger of 0.42/1 um with half of Ma's current. The load at 13 fingers of 4/2.5 um for the phase margin at ff.
+     - Built on the schematic. ``torab size`` refuses a record whose node model has less than 7 dB at any of the 18 points since V4 (tests at 6.9 and 7.0 dB, and the least margin picked in either order). The study "Limit cycle after power-up" (``sh studies/limitcycle/run.sh``) shows the cycle and the held-state margins on the sizing of c3f94b2 and on the present one. With the budget (study "Wiring budget") the copy starts at 18 of 18 points, every 0.4 V step settles, and the loop bench gives 7.3 dB or more at the 18 points, 6.5 dB with the budget 1.25 times larger. With Ma1 held down to a tenth of its rest current the present sizing keeps one 0 dB crossing and 1.4 dB or more of gain margin at the three points probed. The DC loop gain fell from about 114 to 97 to 101 dB and the systematic offset at tt from -0.32 to -0.96 mV. Not built yet: the power_up row on the extracted netlist.
    * - W2
      - serious
      - Between ff at 1.2 V and ss at 1.08 V the unity-gain frequency with the budget moved by 2.056 times (1.187 and 0.577 MHz), so the phase margin at ff (49.3 degrees) and the low-supply yield pulled against each other. The reference branch gives 1.503 of it, the mirror chain to the tail 1.093, the pair's gm/Id 0.930, the MIM corner 1.301 and the loop's shape 1.035. The sigma of the unity-gain frequency over 300 samples at ss and 1.08 V grew from 0.0225 to 0.034 MHz once MRC's gate went to ncas.
      - Narrow the spread where it arises rather than trade it between the two corners with Cm. Targets with the budget: a factor of 1.75 or less, 52 degrees at ff, 0.57 MHz nominal and 40 of 40 samples at ss and 1.08 V, a sigma of 0.025 MHz or less over 300 samples, and Iq at most 60 uA at tt, ss and ff.
-     - Partly built. The study "Wiring budget" splits the factor into its steps from the op and loop runs and an ac run of Cm at each corner (tests with a hand calculation at one point, and a missing or garbled figure). With the W1 sizing the factor is 2.004, the phase margin at ff 53.0 degrees, Iq 41.1 to 54.8 uA, the nominal unity-gain frequency 0.566 MHz with 39 of 40 samples, and 292 of 300 samples with a sigma of 0.0329 MHz (``make wiring-mc300``). Three attempts on the reference (a resistor on ncas alone, MR's gate on a clamped node, longer mirrors) reached 1.68 to 1.95 but each broke another target (note "Sizing the ACBC amplifier"). Not met: the factor, the sigma, the nominal frequency and the yield with the budget, listed in ``signoff/pending`` with their best figures.
+     - Partly built. The study "Wiring budget" splits the factor into its steps from the op and loop runs and an ac run of Cm at each corner (tests with a hand calculation at one point, and a missing or garbled figure). With the W1 and V1 sizing the factor is 1.989, the phase margin at ff 54.8 degrees, Iq 41.1 to 54.8 uA, the nominal unity-gain frequency 0.568 MHz with 39 of 40 samples, and 294 of 300 samples with a sigma of 0.0326 MHz (``make wiring-mc300``). Three attempts on the reference (a resistor on ncas alone, MR's gate on a clamped node, longer mirrors) reached 1.68 to 1.95 but each broke another target (note "Sizing the ACBC amplifier"). Not met: the factor, the sigma, the nominal frequency and the yield with the budget, listed in ``signoff/pending`` with their best figures.
+   * - V1
+     - serious
+     - With the budget and mismatch the W1 sizing (commit 0335860) fell back into the limit cycle in the cold. Ma1 carried the difference between the currents of Ma and Ma0, a quarter of Ma's current at tt and a fifth at ss, -40 C and 1.08 V, and the mismatch of Ma and Ma0 moved it by about a quarter of itself (sigma). The review's own runs found 5 of 40 samples at ss, -40 C and 1.08 V cycling after the fast ramp, at 1.2 to 1.6 MHz with OUT swinging 62 to 82 mV. Four of them stayed inside the 50 mV band of the power-up judge, which counted them as started.
+     - Ma1 carries half of Ma's current, Ma0 4 fingers instead of 6, on a single narrow finger of 0.42/1 um, where its gm/Id of about 8.5 keeps its gm and A2h near their values at a quarter of the current. This is the thirteenth finger size, and the goal of the design procedure moves from 12 to 13. The power-up judge also requires OUT to span no more than 5 mV over its window.
+     - Built on the schematic. ``sh studies/limitcycle/run.sh 0335860`` finds 5 of 40 samples at ss and 4 of 40 at tt, -40 C and 1.08 V cycling on the W1 sizing (seeds 8, 9, 10, 15 and 39 at ss, the first four at tt), and the study "Limit cycle after power-up" finds none of 40 at either point on the present one, whose least share of Ma1 is 0.357 of Ma's current. The power-up judge is tested at 4.9 and 5.1 mV of span and on an 80 mV cycle inside the band, and ``signoff run`` starts the plain schematic at all 18 points under it, as ``make wiring-study`` does the study copy. Not built yet: the power-up bench over mismatch samples in ``signoff run``, and the same on the extracted netlist.
+   * - V2
+     - serious
+     - The sizing note argued that the fast ramp never takes Ma1 as low as the held states at which the margin is lost, but the study read Ma1 only over the last 50 us. Over the whole run Ma1 of the W1 sizing falls to zero after the ramp and stays under a tenth of its rest current until about 10 us (ss, 27 C, 1.2 V) and 26 us (ss, -40 C, 1.08 V). The held states were probed at ss, 27 C and 1.2 V alone, and the note left out the 1.0 dB difference at a tenth of the rest current without the sink.
+     - The study follows Ma1 over the whole run and probes the held states at ss, -40 C and 1.08 V and at ff, 27 C and 1.2 V too. The argument rests on the held states instead: the loop must keep one crossing and a positive gain margin down to a tenth of Ma1's rest current.
+     - Built on the schematic. In the study "Limit cycle after power-up" Ma1 of the present sizing still falls to zero, for 3 to 5 us in all and until at most 16 us after the ramp at the three nominal points (28 us in one sample), and its main loop keeps one crossing at all 36 held states, with 2.0, 1.5 and 1.4 dB of gain margin at a tenth of the rest current at the three points. c3f94b2 crosses twice with a negative margin from a share of 0.15 (0.25 at ff). Not built yet: held states at other corners, and a goal on them in ``torab size``.
+   * - V3
+     - serious
+     - The phase margin target of 52 degrees at ff was judged at 27 C without mismatch. With the budget the W1 sizing gave 50.2 degrees at ff, 125 C and 1.2 V (51.6 at 1.08 V), and over 40 samples at ff, 27 C and 1.2 V a mean of 52.4 degrees with a sigma of 2.3, seven samples under 50 degrees (least 47.5, sample 38) and seven under 7 dB of gain margin.
+     - Ma1's change of V1, whose gm moves less over the corners, raises the phase margin at ff. Size ff for 52 degrees at two sigma of mismatch.
+     - Partly built. With the budget the loop bench gives 54.0 and 54.8 degrees at ff, 125 C, 1.2 V and 1.08 V (``signoff sim signoff/acbc.toml loop --schematic --samples 0 --at temp=125 --at vdd=1.08,1.2`` on the study copy), and over the same 40 samples at ff, 27 C and 1.2 V (``--corner ff --at vdd=1.2 --samples 40``) a mean of 54.6 degrees with a sigma of 1.7, none under 50 degrees, four under 52 (least 50.5) and five under 7 dB of gain margin (least 6.84 dB). Not met: 52 degrees at two sigma, listed as ``torab:miss:wiring_pm_samples``.
+   * - V4
+     - minor
+     - The gain-margin goal was held at tt, ss and ff at 27 C and 1.2 V and at -40 C on both supplies, where the loop was taken to be fastest, but the least margin lies at ff, 27 C and 1.2 V, and 27 C at 1.08 V and 125 C were left out although two of the nine earlier failures of W1 sat at 27 C and 1.08 V.
+     - The goal holds at all 18 points.
+     - Built on the schematic. ``torab size`` judges the node model at the 18 points (least 8.1 dB at ff, 27 C, 1.2 V, test of the 18 labels). The loop bench with the budget gives 7.3 dB or more at the nine points of the study "Wiring budget" and 7.5 dB or more at the other nine, run once (note "Sizing the ACBC amplifier", section "Limit cycle with the wiring budget"). Not built yet: the other nine points in ``make wiring-study``.
+   * - V5
+     - minor
+     - The sizing for W1 moved the low-supply figures with the budget without saying so: the nominal unity-gain frequency at ss and 1.08 V from 0.577 to 0.566 MHz, under the 0.57 MHz target, the samples from 40 of 40 to 39 of 40, and the sigma over 40 samples from 0.0296 to 0.0324 MHz.
+     - The note gives the figures of each sizing side by side, and the open items carry the present ones.
+     - Built. The note "Sizing the ACBC amplifier" (section "Unity-gain frequency at the low supply") gives them for c3f94b2, 0335860 and the present sizing (0.568 MHz, 39 of 40, 0.0318 MHz over 40 and 0.0326 MHz over 300 samples).
+   * - V6
+     - minor
+     - Trade-offs were not set against their limits: the systematic offset at ff, 125 C and 1.08 V (-4.2 mV), the rising step's overshoot (77 to 90 mV with the budget) and settling (5.4 to 11.9 us against 1.4 to 1.9 us falling), the DC gain at ff, 125 C and 1.08 V (92.3 dB), and A2h of 13.2 called close to a current ratio of 10.
+     - Report each against its row or say that no row limits it.
+     - Built. The note gives the DC gain against the 75 dB row and the systematic offset beside the offset sigma, which no row limits, and A2h as a ratio of gm (12.1 at tt). The rising step's ringing stays listed as ``torab:miss:step_ringing`` with the plain schematic's figures, and the study "Wiring budget" gives the step with the budget.

@@ -63,7 +63,7 @@ fn node_model_agrees_with_ngspice_at_every_corner() {
 }
 
 // Listed miss: (5) leans on assumptions (2) to (4), which hold only loosely at the record
-// (R2/Ra about 11, Cm/C1 about 10, Ca/C2 about 27), and it reads 2.7 degrees and 2.4 percent
+// (R2/Ra about 12, Cm/C1 about 10, Ca/C2 about 27), and it reads 2.8 degrees and 2.6 percent
 // above the exact Fig. 1 circuit, past the 2 degree and 2 percent bounds.
 #[test]
 #[ignore = "listed miss torab:miss:eq5_at_record"]
@@ -368,7 +368,7 @@ fn mirrors_whose_ratio_matters_share_one_length() {
 fn record_is_refused_just_past_its_least_gain_margin() {
     let (record, tables, mut targets) = (record(), tables(), targets());
     let margins = design::gain_margins(&record, &tables, &targets, &wiring()).unwrap();
-    assert_eq!(margins.len(), 9, "tt, ss and ff at 27 C, and at -40 C on both supplies");
+    assert_eq!(margins.len(), 18, "tt, ss and ff at every temperature and supply");
     let least = margins.iter().map(|(_, margin)| *margin).fold(f64::INFINITY, f64::min);
     println!("least gain margin of the record: {least:.3} dB");
 
@@ -381,14 +381,14 @@ fn record_is_refused_just_past_its_least_gain_margin() {
 }
 
 #[test]
-fn record_keeps_at_most_twelve_finger_sizes() {
+fn record_keeps_at_most_thirteen_finger_sizes() {
     let (record, tables, targets) = (record(), tables(), targets());
     let sizes = design::finger_sizes(&record);
     for (model, w, l) in &sizes {
         println!("{model} {w}/{l} nm");
     }
     assert!(sizes.len() <= targets.goal.max_finger_sizes, "{} finger sizes", sizes.len());
-    assert_eq!(targets.goal.max_finger_sizes, 12);
+    assert_eq!(targets.goal.max_finger_sizes, 13);
 
     // One finger more than the goal is refused with its count
     let mut over = record.clone();
@@ -399,14 +399,14 @@ fn record_keeps_at_most_twelve_finger_sizes() {
     }
     let refusal = design::check(&over, &tables, &targets, &wiring()).unwrap_err();
     println!("{refusal}");
-    assert!(refusal.contains(&format!("{} distinct finger sizes, over 12", targets.goal.max_finger_sizes + 1)));
+    assert!(refusal.contains(&format!("{} distinct finger sizes, over 13", targets.goal.max_finger_sizes + 1)), "{refusal}");
     assert!(design::check(&record, &tables, &targets, &wiring()).is_ok());
 }
 
 #[test]
 fn shared_fingers_repeat_their_host() {
     let record = record();
-    for (guest, host) in [("M17", "MP2"), ("M18", "MP2"), ("Ma1", "Mi"), ("Mx", "M15"), ("My", "M15"), ("MN1", "Mi0"), ("MN2", "Mi0"), ("MPD", "Mi0"), ("MRC", "MR")] {
+    for (guest, host) in [("M17", "MP2"), ("M18", "MP2"), ("Mx", "M15"), ("My", "M15"), ("MN1", "Mi0"), ("MN2", "Mi0"), ("MPD", "Mi0"), ("MRC", "MR")] {
         let (g, h) = (record.device(guest).unwrap(), record.device(host).unwrap());
         println!("{guest} {}/{} nm x {}, {host} {}/{} nm", g.finger_width(), g.l, g.fingers, h.finger_width(), h.l);
         assert_eq!((g.kind, g.finger_width(), g.l), (h.kind, h.finger_width(), h.l), "{guest} is not on {host}'s finger");
@@ -458,6 +458,28 @@ fn a_given_finger_count_is_used_and_a_bad_one_refused() {
 }
 
 #[test]
+fn a_group_of_a_given_width_takes_one_finger_of_it() {
+    // Ma1 at its narrow finger carries what Ma0 leaves of Ma's current
+    let record = record();
+    let (ma1, ma0, ma) = (record.device("Ma1").unwrap(), record.device("Ma0").unwrap(), record.device("Ma").unwrap());
+    println!("Ma1 {}/{} nm x {}, Ma0 x {}", ma1.finger_width(), ma1.l, ma1.fingers, ma0.fingers);
+    assert_eq!((ma1.kind, ma1.finger_width(), ma1.l, ma1.fingers), (torab::pdk::DeviceKind::Pfet01v8Lvt, 420, 1000, 1));
+    assert_eq!(ma0.fingers, 4);
+    let currents = &record.currents_ua;
+    assert!((currents["Ma1"] + currents["Ma0"] - currents["Ma"]).abs() < 1e-9, "{currents:?}");
+    assert!((currents["Ma1"] - 0.5).abs() < 1e-9);
+
+    // A width beside a host finger is refused
+    let text = std::fs::read_to_string(root().join("designs/targets.toml")).unwrap();
+    let diode = "boost_diode = { l = 1.0, w = 0.42 }";
+    assert!(text.contains(diode));
+    let both = text.replace(diode, "boost_diode = { l = 1.0, w = 0.42, finger_of = \"Mi\" }");
+    let refusal = design::size(&Targets::parse(&both).unwrap(), &tables(), &wiring()).unwrap_err();
+    println!("{refusal}");
+    assert!(refusal.contains("Ma1: the group gives both finger_of and w"), "{refusal}");
+}
+
+#[test]
 fn gain_margin_goal_is_met_at_7_0_and_missed_at_6_9() {
     let goal = 7.0;
     let at = |place: &str, db: f64| (place.to_string(), db);
@@ -485,15 +507,17 @@ fn least_gain_margin_is_picked_in_either_order() {
 }
 
 #[test]
-fn gain_margin_is_held_at_27_c_and_at_minus_40_c_on_both_supplies() {
+fn gain_margin_is_held_at_every_corner_temperature_and_supply() {
     let targets = targets();
     let labels: Vec<String> = design::gain_margin_conditions(&targets).unwrap().iter().map(|c| c.label()).collect();
     println!("{labels:?}");
-    assert_eq!(labels.len(), 9);
+    assert_eq!(labels.len(), 18);
     for corner in ["tt", "ss", "ff"] {
-        for (temp, vdd) in [(27, 1.2), (-40, 1.08), (-40, 1.2)] {
-            let condition = targets.condition(corner, temp, vdd).unwrap();
-            assert!(labels.contains(&condition.label()), "{} is missing", condition.label());
+        for temp in [-40, 27, 125] {
+            for vdd in [1.08, 1.2] {
+                let condition = targets.condition(corner, temp, vdd).unwrap();
+                assert_eq!(labels.iter().filter(|label| **label == condition.label()).count(), 1, "{} is not listed once", condition.label());
+            }
         }
     }
 }

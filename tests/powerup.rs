@@ -4,12 +4,30 @@ mod common;
 
 use common::standin::{folder, judge, run_deck, value};
 
+/// Ripple on OUT of the stand-in, peak to peak.
+#[derive(Clone, Copy, Debug)]
+enum Ripple {
+    None,
+    Sine { span_mv: f64, freq_khz: f64 },
+    Square { span_mv: f64, freq_khz: f64 },
+}
+
 /// Runs the power-up deck on the stand-in, the way the sign-off run would, and judges it.
 fn started(name: &str, iset_ua: f64, offset_mv: f64, tstart_us: f64) -> (i32, String) {
-    let params = format!("iset={iset_ua}u offset={offset_mv}m tstart={tstart_us}u");
+    started_with(name, iset_ua, offset_mv, tstart_us, Ripple::None)
+}
+
+/// The same with a ripple on OUT.
+fn started_with(name: &str, iset_ua: f64, offset_mv: f64, tstart_us: f64, ripple: Ripple) -> (i32, String) {
+    let (sine, square, freq) = match ripple {
+        Ripple::None => (0.0, 0.0, 0.0),
+        Ripple::Sine { span_mv, freq_khz } => (span_mv, 0.0, freq_khz),
+        Ripple::Square { span_mv, freq_khz } => (0.0, span_mv, freq_khz),
+    };
+    let params = format!("iset={iset_ua}u offset={offset_mv}m tstart={tstart_us}u sine={sine}m square={square}m ripple_freq={freq}k");
     let dir = run_deck("powerup", name, "powerup.sp", "powerup/standin.spice", 1.08, &params);
     let (code, text) = judge("powerup.py", &dir);
-    println!("{name}: iset {iset_ua} uA, offset {offset_mv} mV, start {tstart_us} us after the ramp -> exit {code}\n{text}");
+    println!("{name}: iset {iset_ua} uA, offset {offset_mv} mV, start {tstart_us} us after the ramp, ripple {ripple:?} -> exit {code}\n{text}");
     let _ = std::fs::remove_dir_all(&dir);
     (code, text)
 }
@@ -29,6 +47,37 @@ fn out_just_inside_and_outside_the_band_on_each_side() {
         let (code, text) = started(&format!("offset_{offset}"), 40.0, offset, 0.0);
         assert_eq!(code, 0);
         assert_eq!(value(&text, "started"), expected, "{offset} mV");
+    }
+}
+
+#[test]
+fn out_ripple_just_under_and_over_the_span_limit() {
+    // Use a square ripple, so both ramps sample its full span whatever their time step
+    for (span, expected) in [(4.9, 1.0), (5.1, 0.0)] {
+        let (code, text) = started_with(&format!("square_{span}"), 40.0, 0.0, 0.0, Ripple::Square { span_mv: span, freq_khz: 97.0 });
+        assert_eq!(code, 0);
+        for ramp in ["fast", "slow"] {
+            assert!((value(&text, &format!("span_{ramp}_mv")) - span).abs() < 0.01, "{span} mV, {ramp} ramp");
+            assert!(value(&text, &format!("error_{ramp}_mv")) < 50.0, "{span} mV, {ramp} ramp");
+            assert_eq!(value(&text, &format!("started_{ramp}")), expected, "{span} mV, {ramp} ramp");
+        }
+        assert_eq!(value(&text, "started"), expected, "{span} mV");
+    }
+}
+
+#[test]
+fn a_limit_cycle_inside_the_band_does_not_start() {
+    // OUT swings 80 mV around 5 mV under INP, from 0.355 V to 0.435 V, so it never leaves the
+    // 50 mV band and only its span can fail it
+    for freq in [1200.0, 1600.0] {
+        let (code, text) = started_with(&format!("cycle_{freq}"), 40.0, -5.0, 0.0, Ripple::Sine { span_mv: 80.0, freq_khz: freq });
+        assert_eq!(code, 0);
+        for ramp in ["fast", "slow"] {
+            assert!(value(&text, &format!("error_{ramp}_mv")) < 50.0, "{freq} kHz, {ramp} ramp");
+            assert!(value(&text, &format!("span_{ramp}_mv")) > 5.0, "{freq} kHz, {ramp} ramp");
+            assert_eq!(value(&text, &format!("started_{ramp}")), 0.0, "{freq} kHz, {ramp} ramp");
+        }
+        assert_eq!(value(&text, "started"), 0.0, "{freq} kHz");
     }
 }
 
@@ -67,6 +116,37 @@ fn missing_or_garbled_data_fails() {
         let (code, text) = judge("powerup.py", &dir);
         println!("{name}: exit {code}\n{text}");
         assert_ne!(code, 0, "{name} passed");
+        assert!(!text.contains("started ="), "{name} printed a verdict");
+    }
+    let _ = std::fs::remove_dir_all(&dir);
+}
+
+#[test]
+fn a_value_that_is_not_finite_in_the_window_fails() {
+    let dir = folder("powerup", "not_finite");
+
+    // Write a run that starts, ramping in 1 us and sampled every 1 us up to 200 us
+    let mut clean = String::from("time v(vdd) i(vdd) v(out) v(inp) v(xdut.rs)\n0 0 0 0.4 0.4 0\n");
+    for step in 1..=200 {
+        clean.push_str(&format!("{:e} 1.2 -4e-5 0.4 0.4 0.05\n", step as f64 * 1e-6));
+    }
+    std::fs::write(dir.join("fast.dat"), &clean).unwrap();
+    std::fs::write(dir.join("slow.dat"), &clean).unwrap();
+    let (code, text) = judge("powerup.py", &dir);
+    println!("clean: exit {code}\n{text}");
+    assert_eq!(code, 0);
+    assert_eq!(value(&text, "started"), 1.0);
+    assert_eq!(value(&text, "span_fast_mv"), 0.0);
+
+    // Put a value that is not finite on OUT at 150 us, inside the window
+    let row = "1.5e-4 1.2 -4e-5 0.4 0.4 0.05";
+    assert!(clean.contains(row));
+    for (name, out) in [("nan", "nan"), ("minus_nan", "-nan"), ("inf", "inf")] {
+        std::fs::write(dir.join("fast.dat"), clean.replace(row, &format!("1.5e-4 1.2 -4e-5 {out} 0.4 0.05"))).unwrap();
+        let (code, text) = judge("powerup.py", &dir);
+        println!("{name}: exit {code}\n{text}");
+        assert_ne!(code, 0, "{name} passed");
+        assert!(text.contains("not finite"), "{name}");
         assert!(!text.contains("started ="), "{name} printed a verdict");
     }
     let _ = std::fs::remove_dir_all(&dir);

@@ -29,7 +29,7 @@ pub fn powerup_section(targets: &Targets, runs: &[(Point, Figures)]) -> Result<S
     let _ = writeln!(text, "## Power-up\n");
     let _ = writeln!(
         text,
-        "VDD ramps from 0 V with every node at 0 V, once in 1 us and once in 1 ms. A run has started when Iq stays over 5 uA and OUT within 50 mV of INP from 100 us after the end of the ramp to the end of the run. The reference time is the time after the end of the ramp from which the reference branch current stays within 10 percent of its final value, read from the drop across the triode resistor MR. MR's resistance follows VDD during the ramp, so a negative time, which lies before the end of the ramp, is rough. The OUT time is the time after the end of the ramp from which OUT stays within 1 mV of its final value.\n"
+        "VDD ramps from 0 V with every node at 0 V, once in 1 us and once in 1 ms. A run has started when, from 100 us after the end of the ramp to the end of the run, Iq stays over 5 uA, OUT stays within 50 mV of INP, and OUT spans no more than 5 mV, which a limit cycle inside the 50 mV band would exceed. The reference time is the time after the end of the ramp from which the reference branch current stays within 10 percent of its final value, read from the drop across the triode resistor MR. MR's resistance follows VDD during the ramp, so a negative time, which lies before the end of the ramp, is rough. The OUT time is the time after the end of the ramp from which OUT stays within 1 mV of its final value.\n"
     );
     let _ = writeln!(text, "| corner | temp (C) | VDD (V) | started | reference, 1 us ramp (us) | OUT, 1 us ramp (us) | reference, 1 ms ramp (us) | OUT, 1 ms ramp (us) |");
     let _ = writeln!(text, "|---|---|---|---|---|---|---|---|");

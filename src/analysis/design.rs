@@ -87,7 +87,7 @@ pub struct Currents {
     pub second_ua: f64,
     pub boost_ua: f64,
     pub output_ua: f64,
-    pub a2h: f64,
+    pub boost_diode_ua: f64,
     pub ncas_ua: f64,
 }
 
@@ -325,11 +325,19 @@ impl Builder<'_> {
         Ok(())
     }
 
-    /// A device of a group: on its host's finger when the group names one, else at its own width.
+    /// A device of a group: on its host's finger when the group names one, at the group's
+    /// width when it gives one, else at the width its gm/Id asks for.
     fn member(&mut self, name: &str, kind: DeviceKind, group: &Group, gm_id: Option<f64>, current_ua: f64, nets: [&str; 4]) -> Result<(), String> {
-        match &group.finger_of {
-            Some(host) => self.on_finger(name, host, group, gm_id, current_ua, nets),
-            None => {
+        match (&group.finger_of, group.w) {
+            (Some(_), Some(_)) => Err(format!("{name}: the group gives both finger_of and w")),
+            (Some(host), None) => self.on_finger(name, host, group, gm_id, current_ua, nets),
+            (None, Some(w)) => {
+                let fingers = group.fingers.unwrap_or(1);
+                let device = Device::new(kind, w * fingers as f64, group.l, fingers).map_err(|e| format!("{name}: {e}"))?;
+                self.add(name, device, nets, current_ua);
+                Ok(())
+            }
+            (None, None) => {
                 let gm_id = gm_id.ok_or_else(|| format!("{name}: a group without finger_of needs gm_id"))?;
                 self.single(name, kind, group.l, gm_id, current_ua, nets)
             }
@@ -380,12 +388,11 @@ pub fn size(targets: &Targets, tables: &Tables, wiring: &Wiring) -> Result<Sized
     // Bias the tail, the second stage and the ac path from pbias
     let group = targets.group("pbias")?;
     let pbias_unit = 0.125;
-    let ia1 = (current.second_ua + current.boost_ua) / current.a2h;
     builder.family(p, group.l, targets.gm_id("pbias")?, pbias_unit, &[
         ("MBP", current.reference_ua, ["pbias", "pbias", "VDD", "VDD"]),
         ("M10", current.tail_ua, ["tail", "pbias", "VDD", "VDD"]),
         ("M20", current.second_ua, ["v2", "pbias", "VDD", "VDD"]),
-        ("Ma0", current.boost_ua - ia1, ["va", "pbias", "VDD", "VDD"]),
+        ("Ma0", current.boost_ua - current.boost_diode_ua, ["va", "pbias", "VDD", "VDD"]),
     ])?;
     let tail = builder.record.currents_ua["M10"];
     let ia0 = builder.record.currents_ua["Ma0"];
@@ -604,8 +611,12 @@ pub fn gain_margin_conditions(targets: &Targets) -> Result<Vec<Condition>, Strin
         list.push(targets.condition(corner, 27, targets.supply.vdd)?);
     }
     for corner in CORNERS {
-        for vdd in [targets.supply.vdd_low, targets.supply.vdd] {
-            list.push(targets.condition(corner, -40, vdd)?);
+        for temp in TEMPS {
+            for vdd in [targets.supply.vdd_low, targets.supply.vdd] {
+                if temp != 27 || vdd != targets.supply.vdd {
+                    list.push(targets.condition(corner, temp, vdd)?);
+                }
+            }
         }
     }
     Ok(list)

@@ -962,7 +962,7 @@ pub fn report(
     let (model_gm_place, model_gm_least) = least_of(&model_margins)?;
     let _ = writeln!(
         text,
-        "\nOver these six points and the three at 27 C, the least gain margin is {} dB at {gm_place} with the budget and {} dB at {plain_gm_place} on the plain schematic. The node model's least is {} dB at {model_gm_place}.",
+        "\nOver these six points and the three at 27 C, the least gain margin is {} dB at {gm_place} with the budget and {} dB at {plain_gm_place} on the plain schematic. The node model's least, over every corner, temperature and supply as `torab size` judges it, is {} dB at {model_gm_place}.",
         margin_text(gm_least),
         margin_text(plain_gm_least),
         margin_text(model_gm_least)

@@ -1,24 +1,25 @@
-Miller loop gain at held states, ss 27 C 1.2 V
+Miller loop gain at held states, @PROCESS@ @TEMP@ C @VDD@ V
 
-* Run the deck through run.sh, which replaces @PDK_ROOT@ with the PDK root and
-* places the study copy with Cm's OUT plate on node cm in miller_cells.spice.
-.param MC_MM_SWITCH=0
+* Run the deck through run.sh, which fills in the PDK root, the point and the
+* mismatch sample, and places the study copy with Cm's OUT plate on node cm in
+* miller_cells.spice.
+.param MC_MM_SWITCH=@MISMATCH@
 .param MC_PR_SWITCH=0
 .param corner_factor=1
 .param process_mc_factor=1
 .param mismatch_factor=1
-.include @PDK_ROOT@/sky130A/libs.tech/combined/continuous/parameters_fet_ss.spice
-.include @PDK_ROOT@/sky130A/libs.tech/combined/continuous/parameters_res_high.spice
-.include @PDK_ROOT@/sky130A/libs.tech/combined/continuous/parameters_cap_high.spice
+.include @PDK_ROOT@/sky130A/libs.tech/combined/continuous/parameters_fet_@PROCESS@.spice
+.include @PDK_ROOT@/sky130A/libs.tech/combined/continuous/parameters_res_@RES@.spice
+.include @PDK_ROOT@/sky130A/libs.tech/combined/continuous/parameters_cap_@CAP@.spice
 .include @PDK_ROOT@/sky130A/libs.tech/combined/continuous/models_global.spice
 .include @PDK_ROOT@/sky130A/libs.tech/combined/continuous/models_fet.spice
 .include @PDK_ROOT@/sky130A/libs.tech/combined/continuous/models_capacitors.spice
-.include @PDK_ROOT@/sky130A/libs.tech/combined/corners/ss.spice
-.include @PDK_ROOT@/sky130A/libs.tech/combined/rescap/res_high__cap_high.spice
-.include @PDK_ROOT@/sky130A/libs.tech/combined/rescap/res_high__cap_high__lin.spice
-.option seed=1
-.temp 27
-.param vdd=1.2
+.include @PDK_ROOT@/sky130A/libs.tech/combined/corners/@PROCESS@.spice
+.include @PDK_ROOT@/sky130A/libs.tech/combined/rescap/@RESCAP@.spice
+.include @PDK_ROOT@/sky130A/libs.tech/combined/rescap/@RESCAP@__lin.spice
+.option seed=@SEED@
+.temp @TEMP@
+.param vdd=@VDD@
 .param vcm=0.4
 .param cload=200p
 .include miller_cells.spice

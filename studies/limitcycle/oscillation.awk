@@ -20,9 +20,21 @@ NR == FNR {
     next
 }
 FNR == 1 {
+    if (ma1_rest <= 0 || ramp <= 0 || span_limit <= 0 || window <= 0)
+        fail("ma1_rest, ramp, span_limit and window must be positive")
     start = end_time - window
     m3_rest = m3_finger_rest * m3_fingers
     next
+}
+
+# follow Ma1 after the ramp
+$1 >= ramp - 1e-12 {
+    share = $6 / ma1_rest
+    if (after == 0 || share < least) least = share
+    if (after > 0 && last_share < 0.1) starved_after += $1 - last_time
+    if (share < 0.1) last_starved = $1
+    after++
+    last_time = $1; last_share = share
 }
 
 # gather window
@@ -61,6 +73,10 @@ END {
         print FILENAME ": the run ends at " end_time " s, not " run_end " s" > "/dev/stderr"
         exit 1
     }
+    if (after < 100) {
+        print FILENAME ": " after " points after the ramp" > "/dev/stderr"
+        exit 1
+    }
     if (n < 100 || span < 0.99 * window) {
         print FILENAME ": the window holds " n " points over " span " s" > "/dev/stderr"
         exit 1
@@ -78,7 +94,8 @@ END {
     printf "OUT max (V)|%.4f\n", out_max
     printf "Supply current min (uA)|%.2f\n", idd_min * 1e6
     printf "Supply current max (uA)|%.2f\n", idd_max * 1e6
-    if (out_max - out_min < 1e-3) {
+    printf "OUT span (mV)|%.3f\n", (out_max - out_min) * 1e3
+    if (out_max - out_min <= span_limit) {
         printf "Oscillation|settled\n"
         printf "Period (us)|-\n"
     } else if (rising >= 3) {
@@ -89,6 +106,12 @@ END {
         printf "Period (us)|-\n"
     }
     printf "Ma1 under 10 %% of rest (share of time)|%.3f\n", starved / span
+    printf "Ma1 least after the ramp (share of rest)|%.3f\n", least
+    printf "Ma1 under 10 %% of rest after the ramp (us)|%.2f\n", starved_after * 1e6
+    if (last_starved == "")
+        printf "Ma1 last under 10 %% of rest (us after the ramp)|never\n"
+    else
+        printf "Ma1 last under 10 %% of rest (us after the ramp)|%.2f\n", (last_starved - ramp) * 1e6
     printf "v2 min (V)|%.4f\n", v2_min
     printf "v2 max (V)|%.4f\n", v2_max
     printf "v2 mean (V)|%.4f\n", v2_area / span

@@ -1,24 +1,24 @@
-Limit cycle after a fast power-up, ss 27 C 1.2 V
+Limit cycle after a fast power-up, @PROCESS@ @TEMP@ C @VDD@ V
 
-* Run the deck through run.sh, which replaces @PDK_ROOT@ with the PDK root and
-* places the study copy of the amplifier in cells.spice beside the deck.
-.param MC_MM_SWITCH=0
+* Run the deck through run.sh, which fills in the PDK root, the point and the
+* mismatch sample, and places the study copy of the amplifier in cells.spice.
+.param MC_MM_SWITCH=@MISMATCH@
 .param MC_PR_SWITCH=0
 .param corner_factor=1
 .param process_mc_factor=1
 .param mismatch_factor=1
-.include @PDK_ROOT@/sky130A/libs.tech/combined/continuous/parameters_fet_ss.spice
-.include @PDK_ROOT@/sky130A/libs.tech/combined/continuous/parameters_res_high.spice
-.include @PDK_ROOT@/sky130A/libs.tech/combined/continuous/parameters_cap_high.spice
+.include @PDK_ROOT@/sky130A/libs.tech/combined/continuous/parameters_fet_@PROCESS@.spice
+.include @PDK_ROOT@/sky130A/libs.tech/combined/continuous/parameters_res_@RES@.spice
+.include @PDK_ROOT@/sky130A/libs.tech/combined/continuous/parameters_cap_@CAP@.spice
 .include @PDK_ROOT@/sky130A/libs.tech/combined/continuous/models_global.spice
 .include @PDK_ROOT@/sky130A/libs.tech/combined/continuous/models_fet.spice
 .include @PDK_ROOT@/sky130A/libs.tech/combined/continuous/models_capacitors.spice
-.include @PDK_ROOT@/sky130A/libs.tech/combined/corners/ss.spice
-.include @PDK_ROOT@/sky130A/libs.tech/combined/rescap/res_high__cap_high.spice
-.include @PDK_ROOT@/sky130A/libs.tech/combined/rescap/res_high__cap_high__lin.spice
-.option seed=1
-.temp 27
-.param vdd=1.2
+.include @PDK_ROOT@/sky130A/libs.tech/combined/corners/@PROCESS@.spice
+.include @PDK_ROOT@/sky130A/libs.tech/combined/rescap/@RESCAP@.spice
+.include @PDK_ROOT@/sky130A/libs.tech/combined/rescap/@RESCAP@__lin.spice
+.option seed=@SEED@
+.temp @TEMP@
+.param vdd=@VDD@
 .param vcm=0.4
 .param cload=200p
 .include cells.spice
@@ -41,10 +41,16 @@ option numdgt=7
 * read rest state
 op
 let ma1 = @m.xdut.xma1_1.msky130_fd_pr__pfet_01v8_lvt[id]
-let ma = @m.xdut.xma_1.msky130_fd_pr__nfet_01v8_lvt[id]
+let ma1_gm = @m.xdut.xma1_1.msky130_fd_pr__pfet_01v8_lvt[gm]
 let m3 = @m.xdut.xm3_1.msky130_fd_pr__nfet_01v8_lvt[id]
 let iq = -i(vdd)
-echo rest ma1 $&ma1 ma_finger $&ma m3_finger $&m3 iq $&iq out $&v(out) v2 $&v(xdut.v2) va $&v(xdut.va)
+
+* Mismatch sets each finger of Ma apart, so every finger is read.
+let ma = 0
+foreach finger @MA_FINGERS@
+let ma = ma + @m.xdut.xma_{$finger}.msky130_fd_pr__nfet_01v8_lvt[id]
+end
+echo rest ma1 $&ma1 ma1_gm $&ma1_gm ma $&ma m3_finger $&m3 iq $&iq out $&v(out) v2 $&v(xdut.v2) va $&v(xdut.va)
 
 * ramp VDD in 1 us from every node at 0 V
 save v(out) i(vdd) v(xdut.v2) v(xdut.va) @m.xdut.xma1_1.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xm3_1.msky130_fd_pr__nfet_01v8_lvt[id]

@@ -20,7 +20,7 @@ The GDS sizes are those that `torab build` prints, the areas those of the sign-o
 | mim_cm | none | | 2,464.6 | 2,464.6 | 846 | 830 |
 | mim_ca | none | | 1,499.4 | 1,499.4 | 846 | 830 |
 
-The redrawn cells grew by 2 to 9 percent in area, because a ring's inner box is rounded up to whole 0.5 um tiles. One GDS file that holds the nine cells the amplifier places (all but the two ring cells), with every shared cell once, takes 29,380 bytes against the budget of 38,000. The cascode, gain and output cells still have to fit in the remaining 8,620 bytes. The build refuses a library over the budget.
+The redrawn cells grew by 2 to 9 percent in area, because a ring's inner box is rounded up to whole 0.5 um tiles. One GDS file that holds the nine cells the amplifier places (all but the two ring cells), with every shared cell once, takes 29,380 bytes against the budget of 38,000. The cascode, gain and output cells still have to fit in the remaining 8,620 bytes. Ma1 in the output cell has a finger size of its own (0.42/1 um) since the sizing for the wiring budget, and its finger cell counts against that remainder too. The build refuses a library over the budget.
 
 ## Native device
 
