@@ -148,8 +148,8 @@ endef
 
 # Loop rows, gain margins, spread, power-up and step of the committed schematic with the wiring
 # budget as ideal capacitors, written to studies/wiring/README.md; outside make check, because
-# the copy is never a signed-off cell. Each run that would overwrite another's values.csv has a
-# copy of its own.
+# the copy is never a signed-off cell. Each bench keeps its own values.csv, so only a second run
+# of one bench needs a copy of its own.
 wiring-study: $(TORAB) $(WIRING)
 	rm -rf build/wiring/mim
 	$(call wiring_copy,plain)
@@ -157,8 +157,6 @@ wiring-study: $(TORAB) $(WIRING)
 	$(call wiring_budget_copy,corners,1)
 	$(call wiring_budget_copy,cold,1)
 	$(call wiring_budget_copy,low,1)
-	$(call wiring_budget_copy,powerup,1)
-	$(call wiring_budget_copy,step,1)
 	$(call wiring_budget_copy,scaled,$(WIRING_SCALE))
 	$(call wiring_budget_copy,scaled_cold,$(WIRING_SCALE))
 	$(call wiring_sim,plain,loop --schematic --samples 0)
@@ -168,8 +166,8 @@ wiring-study: $(TORAB) $(WIRING)
 	$(call wiring_sim,cold,loop --schematic $(WIRING_COLD) --samples 0)
 	$(call wiring_sim,low,loop --schematic --corner ss --at vdd=1.08 --samples 40)
 	$(call wiring_sim,low,op --schematic --corner ss --at vdd=1.08)
-	$(call wiring_sim,powerup,powerup --schematic)
-	$(call wiring_sim,step,step --schematic)
+	$(call wiring_sim,corners,powerup --schematic)
+	$(call wiring_sim,corners,step --schematic)
 	$(call wiring_sim,scaled,loop --schematic --samples 0)
 	$(call wiring_sim,scaled_cold,loop --schematic $(WIRING_COLD) --samples 0)
 	$(TORAB) wiring-report --wiring $(WIRING) --samples 40 --scale $(WIRING_SCALE) --schematic-commit "$(SCHEMATIC_COMMIT)"

@@ -413,18 +413,23 @@ fn shared_fingers_repeat_their_host() {
     }
 }
 
+/// The design procedure's refusal of the given targets text, printed.
+fn refusal_of(targets_text: &str) -> String {
+    let refusal = design::size(&Targets::parse(targets_text).unwrap(), &tables(), &wiring()).unwrap_err();
+    println!("{refusal}");
+    refusal
+}
+
 #[test]
 fn a_group_on_a_finger_of_another_length_is_refused() {
     let text = std::fs::read_to_string(root().join("designs/targets.toml")).unwrap();
     let moved = text.replace("load = { l = 2.5, finger_of = \"MP2\"", "load = { l = 2.0, finger_of = \"MP2\"");
     assert_ne!(moved, text);
-    let targets = Targets::parse(&moved).unwrap();
-    let refusal = design::size(&targets, &tables(), &wiring()).unwrap_err();
-    println!("{refusal}");
+    let refusal = refusal_of(&moved);
     assert!(refusal.contains("M17: the group's L of 2 um is not the L of MP2, 2.5 um"), "{refusal}");
     let missing = text.replace("finger_of = \"MP2\"", "finger_of = \"MNONE\"");
     assert_ne!(missing, text);
-    let refusal = design::size(&Targets::parse(&missing).unwrap(), &tables(), &wiring()).unwrap_err();
+    let refusal = refusal_of(&missing);
     assert!(refusal.contains("no device MNONE"), "{refusal}");
 }
 
@@ -448,12 +453,10 @@ fn a_given_finger_count_is_used_and_a_bad_one_refused() {
 
     // Zero fingers, and neither a count nor a gm/Id, are refused
     let zero = text.replace(load, "load = { l = 2.5, finger_of = \"MP2\", fingers = 0 }");
-    let refusal = design::size(&Targets::parse(&zero).unwrap(), &tables(), &wiring()).unwrap_err();
-    println!("{refusal}");
+    let refusal = refusal_of(&zero);
     assert!(refusal.contains("M17: 0 fingers given, at least 1 expected"), "{refusal}");
     let neither = text.replace(load, "load = { l = 2.5, finger_of = \"MP2\" }");
-    let refusal = design::size(&Targets::parse(&neither).unwrap(), &tables(), &wiring()).unwrap_err();
-    println!("{refusal}");
+    let refusal = refusal_of(&neither);
     assert!(refusal.contains("M17: the group gives neither fingers nor gm_id"), "{refusal}");
 }
 
@@ -474,8 +477,7 @@ fn a_group_of_a_given_width_takes_one_finger_of_it() {
     let diode = "boost_diode = { l = 1.0, w = 0.42 }";
     assert!(text.contains(diode));
     let both = text.replace(diode, "boost_diode = { l = 1.0, w = 0.42, finger_of = \"Mi\" }");
-    let refusal = design::size(&Targets::parse(&both).unwrap(), &tables(), &wiring()).unwrap_err();
-    println!("{refusal}");
+    let refusal = refusal_of(&both);
     assert!(refusal.contains("Ma1: the group gives both finger_of and w"), "{refusal}");
 }
 

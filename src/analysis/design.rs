@@ -603,19 +603,14 @@ fn set_cap(record: &mut Record, name: &str, unit: MimCap, units: i64, nets: [&st
     record.nets.insert(name.to_string(), nets.iter().map(|n| n.to_string()).collect());
 }
 
-/// The points at which the gain margin is held to its goal: tt, ss and ff at 27 C and the
-/// nominal supply, and at -40 C on both supplies, where the loop is fastest.
+/// The points at which the gain margin is held to its goal: every corner, temperature and
+/// supply.
 pub fn gain_margin_conditions(targets: &Targets) -> Result<Vec<Condition>, String> {
     let mut list = Vec::new();
     for corner in CORNERS {
-        list.push(targets.condition(corner, 27, targets.supply.vdd)?);
-    }
-    for corner in CORNERS {
         for temp in TEMPS {
             for vdd in [targets.supply.vdd_low, targets.supply.vdd] {
-                if temp != 27 || vdd != targets.supply.vdd {
-                    list.push(targets.condition(corner, temp, vdd)?);
-                }
+                list.push(targets.condition(corner, temp, vdd)?);
             }
         }
     }
@@ -782,7 +777,7 @@ pub fn check(record: &Record, tables: &Tables, targets: &Targets, wiring: &Wirin
         }
     }
 
-    // Gain margin at 27 C and at -40 C on both supplies
+    // Gain margin at every corner, temperature and supply
     let _ = writeln!(text, "\nGain margin (node model), goal {} dB", targets.goal.gain_margin_db);
     match gain_margins(record, tables, targets, wiring) {
         Ok(margins) => {

@@ -2,7 +2,7 @@
 
 use std::collections::BTreeMap;
 use std::fmt::Write as _;
-use std::path::Path;
+use std::path::{Path, PathBuf};
 
 use crate::analysis::amplifier::OperatingPoint;
 use crate::analysis::design::{Targets, CORNERS, TEMPS};
@@ -106,6 +106,17 @@ pub fn read_runs(folder: &Path) -> Result<Vec<(Point, Figures)>, String> {
 
 /// Reads every run folder under `folder`, taking the figures from the named log.
 pub fn read_runs_with(folder: &Path, log: &str) -> Result<Vec<(Point, Figures)>, String> {
+    let mut runs = Vec::new();
+    for (dir, point, text) in read_logs(folder, log)? {
+        let figures = parse_log(&text).map_err(|e| format!("{}: {e}", dir.join(log).display()))?;
+        runs.push((point, figures));
+    }
+    Ok(runs)
+}
+
+/// Reads every run folder under `folder` (each with run.sp and the named log): the folder,
+/// the point of its deck and the log's text.
+pub fn read_logs(folder: &Path, log: &str) -> Result<Vec<(PathBuf, Point, String)>, String> {
     let entries = std::fs::read_dir(folder).map_err(|e| format!("{}: {e}", folder.display()))?;
     let mut runs = Vec::new();
     for entry in entries {
@@ -118,8 +129,8 @@ pub fn read_runs_with(folder: &Path, log: &str) -> Result<Vec<(Point, Figures)>,
             std::fs::read_to_string(&path).map_err(|e| format!("{}: {e}", path.display()))
         };
         let point = parse_point(&read("run.sp")?).map_err(|e| format!("{}: {e}", dir.display()))?;
-        let figures = parse_log(&read(log)?).map_err(|e| format!("{}: {e}", dir.join(log).display()))?;
-        runs.push((point, figures));
+        let text = read(log)?;
+        runs.push((dir, point, text));
     }
     Ok(runs)
 }

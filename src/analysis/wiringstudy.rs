@@ -12,7 +12,7 @@ use crate::analysis::gmid::Tables;
 use crate::analysis::loopbench::Limits;
 use crate::analysis::loopreport::{model_beside_bench, BenchRun};
 use crate::analysis::ngspice;
-use crate::analysis::optable::{at_points, every_point, figure_in, parse_log, parse_point, Figures, Point};
+use crate::analysis::optable::{at_points, every_point, figure_in, parse_log, parse_point, read_logs, Figures, Point};
 use crate::analysis::wiring::{Wiring, NETS};
 use crate::sizing::Record;
 
@@ -752,21 +752,7 @@ pub fn step_outcome(log: &str, figures: &Figures, point: &Point) -> Result<StepO
 
 /// Reads every run folder of the step bench under `folder`, each with run.sp and post.log.
 pub fn read_step_runs(folder: &Path) -> Result<Vec<(Point, String)>, String> {
-    let entries = std::fs::read_dir(folder).map_err(|e| format!("{}: {e}", folder.display()))?;
-    let mut runs = Vec::new();
-    for entry in entries {
-        let dir = entry.map_err(|e| format!("{}: {e}", folder.display()))?.path();
-        if !dir.is_dir() {
-            continue;
-        }
-        let read = |name: &str| {
-            let path = dir.join(name);
-            std::fs::read_to_string(&path).map_err(|e| format!("{}: {e}", path.display()))
-        };
-        let point = parse_point(&read("run.sp")?).map_err(|e| format!("{}: {e}", dir.display()))?;
-        runs.push((point, read("post.log")?));
-    }
-    Ok(runs)
+    Ok(read_logs(folder, "post.log")?.into_iter().map(|(_, point, text)| (point, text)).collect())
 }
 
 /// The step outcomes at tt, ss and ff (27 C, nominal supply) from the post.log of each run.
@@ -1159,7 +1145,7 @@ The step bench gives no figures where a step does not settle: {}.", unsettled.jo
     let _ = writeln!(text, "\n## Running the study\n");
     let _ = writeln!(
         text,
-        "Run `make wiring-study` from the project's root. It writes the copies with `torab wiring-study`, runs the benches with `signoff sim` in copies of the project under `build/wiring/`, one for each run that would overwrite another's values.csv, and writes this file with `torab wiring-report`, which also runs the MIM probe under `build/wiring/mim/`. The copies are plain and plain_cold for the plain schematic, corners, cold, low, powerup and step for the budget, and scaled and scaled_cold for the budget times {}. `make wiring-mc300` runs 300 samples at ss and {low_vdd} V in a copy of its own and writes the section \"Spread over 300 samples\" into its own file, `mc300.md` beside this one. Neither target is part of `make check`. `sh studies/wiring/bus.sh` extracts the test buses that give the per-um capacitance of the routes in the budget.",
+        "Run `make wiring-study` from the project's root. It writes the copies with `torab wiring-study`, runs the benches with `signoff sim` in copies of the project under `build/wiring/`, a second run of one bench in a copy of its own because each run of a bench overwrites its values.csv, and writes this file with `torab wiring-report`, which also runs the MIM probe under `build/wiring/mim/`. The copies are plain and plain_cold for the plain schematic, corners (loop, op, power-up and step), cold and low for the budget, and scaled and scaled_cold for the budget times {}. `make wiring-mc300` runs 300 samples at ss and {low_vdd} V in a copy of its own and writes the section \"Spread over 300 samples\" into its own file, `mc300.md` beside this one. Neither target is part of `make check`. `sh studies/wiring/bus.sh` extracts the test buses that give the per-um capacitance of the routes in the budget.",
         runs.scale
     );
     Ok(text)

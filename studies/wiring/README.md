@@ -120,4 +120,4 @@ The least gain margin times 1.25 is 6.5 dB at ff 27 C 1.2 V.
 
 ## Running the study
 
-Run `make wiring-study` from the project's root. It writes the copies with `torab wiring-study`, runs the benches with `signoff sim` in copies of the project under `build/wiring/`, one for each run that would overwrite another's values.csv, and writes this file with `torab wiring-report`, which also runs the MIM probe under `build/wiring/mim/`. The copies are plain and plain_cold for the plain schematic, corners, cold, low, powerup and step for the budget, and scaled and scaled_cold for the budget times 1.25. `make wiring-mc300` runs 300 samples at ss and 1.08 V in a copy of its own and writes the section "Spread over 300 samples" into its own file, `mc300.md` beside this one. Neither target is part of `make check`. `sh studies/wiring/bus.sh` extracts the test buses that give the per-um capacitance of the routes in the budget.
+Run `make wiring-study` from the project's root. It writes the copies with `torab wiring-study`, runs the benches with `signoff sim` in copies of the project under `build/wiring/`, a second run of one bench in a copy of its own because each run of a bench overwrites its values.csv, and writes this file with `torab wiring-report`, which also runs the MIM probe under `build/wiring/mim/`. The copies are plain and plain_cold for the plain schematic, corners (loop, op, power-up and step), cold and low for the budget, and scaled and scaled_cold for the budget times 1.25. `make wiring-mc300` runs 300 samples at ss and 1.08 V in a copy of its own and writes the section "Spread over 300 samples" into its own file, `mc300.md` beside this one. Neither target is part of `make check`. `sh studies/wiring/bus.sh` extracts the test buses that give the per-um capacitance of the routes in the budget.
