@@ -7,7 +7,7 @@ TARGETS := designs/targets.toml
 TABLES := $(wildcard designs/gmid/*.tsv)
 WIRING := designs/wiring.toml
 CONFIGS := signoff/acbc.toml
-JUNCTION_CELLS := ptap_ring nwell_ring pair sinks load pmirror nmirror reference startup
+JUNCTION_CELLS := ptap_ring nwell_ring pair sinks load pmirror nmirror reference startup cascodes gain output
 
 # Stop when a committed view that a target simulates differs from its fresh build
 define fresh
@@ -19,7 +19,7 @@ define fresh
 	done
 endef
 
-.PHONY: all record views commit-views tables test check check-layout check-junctions op-table loop-report stretch-report datasheet wiring-study wiring-mc300 clean
+.PHONY: all record views commit-views tables test check check-layout check-junctions check-hierarchy op-table loop-report stretch-report datasheet wiring-study wiring-mc300 clean
 
 all: views
 
@@ -34,9 +34,10 @@ record: $(TORAB) $(TARGETS) $(TABLES) $(WIRING)
 tables:
 	sh designs/gmid/sweep.sh
 
-# Build every view under build/; the committed SPICE and LEF views stay untouched
+# Build every view under build/, and the placement of the amplifier's cells with its GDS budget;
+# the committed SPICE and LEF views stay untouched
 views: $(TORAB) record
-	$(TORAB) build --record $(RECORD) --out build
+	$(TORAB) build --record $(RECORD) --out build --limits signoff/acbc.limits.toml
 
 # Copy freshly built SPICE and LEF views and the generated benches over the committed ones
 commit-views: views
@@ -48,7 +49,7 @@ test:
 	$(CARGO) test --locked
 	python3 doc/plots/test_plots.py
 
-check: test views check-layout check-junctions op-table loop-report stretch-report
+check: test views check-layout check-junctions check-hierarchy op-table loop-report stretch-report
 	@for config in $(CONFIGS); do \
 		echo "signoff run $$config"; \
 		signoff run $$config || exit 1; \
@@ -83,6 +84,12 @@ check-junctions: views
 		$(TORAB) junctions --schematic "build/cells/$$cell.spice" --extracted "build/extracted/$$cell.spice" || status=1; \
 	done; \
 	exit $$status
+
+# The committed amplifier holds group cells and MIM cells only, every device of the record in
+# exactly one group cell with its fingers, size and nets
+check-hierarchy: views
+	$(call fresh,cells/acbc.spice)
+	$(TORAB) hierarchy --cells cells --record $(RECORD)
 
 # Operating point of the amplifier's schematic at 18 points, written to doc/operating-point.md
 op-table: views

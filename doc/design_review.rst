@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of the amplifier was reviewed once before any design work, by reviewers who worked cases by hand and with small node models and ran no circuit simulation. A second reading of the plan and the specification added two more cases (S1 and S2), and a third and fourth round, worked by hand and on a transistor-level sizing, added S3 to S16. A fifth round on the layout, worked on copies of the schematic, added L1 to L5. W1 and W2 were found by running the study copy of the schematic with the wiring budget, and V1 onwards by one independent review of the sizing that answered them. Each row below gives the failing case, the change to the plan, and the test or run that must show it. A row whose test or run is not built yet says so, and its item stays in ``signoff/pending``.
+The plan of the amplifier was reviewed once before any design work, by reviewers who worked cases by hand and with small node models and ran no circuit simulation. A second reading of the plan and the specification added two more cases (S1 and S2), and a third and fourth round, worked by hand and on a transistor-level sizing, added S3 to S16. A fifth round on the layout, worked on copies of the schematic, added L1 to L5, and drawing the signal-path cells found L6 and L7. W1 and W2 were found by running the study copy of the schematic with the wiring budget, and V1 onwards by one independent review of the sizing that answered them. Each row below gives the failing case, the change to the plan, and the test or run that must show it. A row whose test or run is not built yet says so, and its item stays in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -66,7 +66,7 @@ The plan of the amplifier was reviewed once before any design work, by reviewers
      - serious
      - The start-up leg from VDD to ngate with its gate at VSS stops injecting as soon as ngate rises, because its source rises with it. With the nfet diode at ss, -40 C and 1.08 V, the line settles at 0.200 V with 5.6 pA (0.234 V and 21 pA in the other model bin), against 0.45 V for a running reference. Its L of 0.6 um lay on a bin edge of the native model, where the two bins disagree by five times. An operating point lands in the running state with or without a leg, so a dead reference would have passed every row.
      - A native device from pgate to ngate with its gate on kick, which a weak pfet stack pulls up and an nfet on ngate pulls down, at L = 0.8 um inside one bin. The locked power_up row ramps VDD from 0 V with every node discharged, and a fault removes the leg.
-     - Built on the schematic. The reference and its leg are in the sizing record and the schematic at the sizes of the study "Start-up leg for the bias reference". The device types refuse an nfet_03v3_nvt at L = 0.6 um and name the bin edge, and accept 0.8 um (record tests). The power-up bench ramps VDD from 0 V with every node at 0 V in 1 us and in 1 ms, and the item power_up/schematic passes at all 18 points of the row (note "Datasheet of the ACBC buffer"). The fault leg_removed deletes the native device from the generator, and the faulted copy, run with ``signoff sim`` before its entry was added, stayed dead (Iq 0.045 to 0.049 uA) at -40 C at every corner on both ramps and at ss, 27 C on the fast ramp. Not built yet: the row on the extracted netlist, which waits for the layout.
+     - Built on the schematic. The reference and its leg are in the sizing record and the schematic at the sizes of the study "Start-up leg for the bias reference". The device types refuse an nfet_03v3_nvt at L = 0.6 um and name the bin edge, and accept 0.8 um (record tests). The power-up bench ramps VDD from 0 V with every node at 0 V in 1 us and in 1 ms, and the item power_up/schematic passes at all 18 points of the row (note "Datasheet of the ACBC buffer"). The fault leg_removed first deleted the native device from the generator, and the faulted copy, run with ``signoff sim`` before its entry was added, stayed dead (Iq 0.045 to 0.049 uA) at -40 C at every corner on both ramps and at ss, 27 C on the fast ramp. Since the schematic is built from group cells, the fault joins the startup cell's PGATE port to a net of its own, so that MSU drives nothing, and ``signoff run`` finds the buffer dead at 10 of the 18 points. Not built yet: the row on the extracted netlist, which waits for the layout.
    * - S2
      - serious
      - The 50 dB PSRR row at 10 kHz cannot be met by sizing. With v1 following the supply through Cm, PSRR is 2 pi f Cm / gm1, which is 40.0 dB at tt (12.6 uS, 2.0 pF) and 36.6 dB at ss (9.45 uS, 2.23 pF), both by hand and from the small-signal deck of the study "Supply rejection at 10 kHz". Meeting 50 dB this way needs a unity-gain frequency of 3.2 MHz, which leaves about 32 degrees of phase margin with the planned non-dominant poles, and moving those poles needs about 64 uA in the output stage alone, over the 60 uA limit.
@@ -76,7 +76,7 @@ The plan of the amplifier was reviewed once before any design work, by reviewers
      - serious
      - With Cx on the folding node f2, the 2 uA folding current gives the sinks 4.0 times and the load mirror 3.4 times the gm of a pair device, and the offset sigma is 5.4 mV by hand and 6.2 mV over 20 seeds, against the 3 mV limit.
      - Cx on its own node xs, fed into v1 by the common-gate Mx with a 0.2 uA sink and a twin My into n1a. Folding current 0.6 to 0.9 uA, pair of 200/1 um per side or more, Cm of about 4 pF.
-     - Built on the schematic. The operating-point table gives gm over gm1 of every first-stage device at tt, 27 C, 1.2 V: the sinks at 1.86, the load at 0.73 and the injection sinks at 0.23, with a folding current of 0.64 uA. The offset budget built from them with the targets' area coefficients (15 mV um for pfets, 6 mV um for nfets) is 2.10 mV, and the 40 samples at each corner give 1.62 to 1.67 mV, 0.78 times the budget. The pair_shrunk fault (the pair at 40/0.5 um per side) gives 3.70 to 3.73 mV and fails the row. Not built yet: the row on the extracted netlist.
+     - Built on the schematic. The operating-point table gives gm over gm1 of every first-stage device at tt, 27 C, 1.2 V: the sinks at 1.86, the load at 0.73 and the injection sinks at 0.23, with a folding current of 0.64 uA. The offset budget built from them with the targets' area coefficients (15 mV um for pfets, 6 mV um for nfets) is 2.10 mV, and the 40 samples at each corner give 1.62 to 1.67 mV, 0.78 times the budget. The pair_shrunk fault gave 3.70 to 3.73 mV with the pair at 40/0.5 um per side and failed the row. That pair's new finger size took the placement 10 bytes over its GDS budget, so the fault now shrinks the pair to 8.4/1 um per side on the 0.42/1 um finger that the output cell draws already, and gives 5.49 mV at tt (``signoff sim signoff/acbc.toml offset --schematic --corner tt`` on the faulted copy). Not built yet: the row on the extracted netlist.
    * - S4
      - serious
      - With 20 uA in the output stage, the schematic gave 38.7 to 41.1 degrees at ff with low capacitance, where the node model had promised 59 to 66.
@@ -151,7 +151,7 @@ The plan of the amplifier was reviewed once before any design work, by reviewers
      - serious
      - The GDS budget left out the finger cells. Sixteen finger sizes at about 1 KB each, and rows of single jumpers and vias, put the amplifier near 55 KB against 51,200 bytes.
      - One finger cell for each size shared by every row, jumpers and vias in pattern cells, few finger sizes, 38,000 bytes for the library of group cells and 49,000 bytes for the amplifier.
-     - Partly built. The load, the injection devices and the reference's nfets repeat another group's finger, and the ac-path diode has a narrow finger of its own since V1, so the record holds 13 distinct finger sizes instead of 16, and ``torab check`` refuses more than 13 (tests at 13 and 14). Not built yet: the shared finger cells, the pattern cells and the library budget, which come with the group cells.
+     - Partly built. The load, the injection devices and the reference's nfets repeat another group's finger, and the ac-path diode has a narrow finger of its own since V1, so the record holds 13 distinct finger sizes instead of 16, and ``torab check`` refuses more than 13 (tests at 13 and 14). Every row of one finger size places one shared gate cell, and jumpers and ties are shared cells placed as arrays (test that the reference's two rows of each size reference one cell). ``make`` writes the placement of every group cell and MIM cell without routing as one GDS file with every shared cell once, and fails when it exceeds 38,000 bytes (tests at 38,000 and 38,001 bytes, and a missing, a garbled and a short file). It takes 37,836 bytes (note "Layout of the group cells", section "GDS budget and placement", which lists the changes of the writer that brought it there). Not built yet: the file-size test on the amplifier's GDS with its routing, which comes with its layout.
    * - L3
      - serious
      - Probe labels of inner nets in the top cell would fail the LEF check, which compared the LEF pins with every label.
@@ -161,12 +161,22 @@ The plan of the amplifier was reviewed once before any design work, by reviewers
      - minor
      - With the MIM arrays in the left column, v2 and va would run 90 to 150 um.
      - MIM column in the middle, Ca at the level of the gain cell, M20, Ma0 and Ma1 in the output cell.
-     - Partly built. The wiring budget takes its route lengths from this floorplan (35 um for v2 and va). Not built yet: the extracted wiring against the budget.
+     - Partly built. The wiring budget takes its route lengths from this floorplan (35 um for v2 and va). The placement puts the MIM column in the middle, Ca and the gain cell on one base line, Ca's va plate and the pins of the gain and output cells on the edges that face each other, and M20, Ma0 and Ma1 in the output cell (tests of the placement). Not built yet: the extracted wiring against the budget.
    * - L5
      - minor
      - Resistance extraction adds run time and nothing measurable at these frequencies.
      - Extraction with "c", and "rc" timed once against it on the loop and power-up benches.
      - Not built yet: it needs the extracted amplifier.
+   * - L6
+     - minor
+     - Found while drawing the output cell: the plan puts all of its pfets in one n-well ring. Around M20 and Ma0 in two rows, Ma1 and M30 and Mi, the upper row of M20 and Ma0 lay more than 15 um from any n-tap, and Magic's latch-up rule LU.3 failed at seven points of that row.
+     - Two n-well rings on VDD in the output cell, one around M20 and Ma0 and one around Ma1, M30 and Mi, 1.4 um apart. They stay beside M3 and within a few microns of the v2 and va pins.
+     - Built. ``signoff run`` passes drc on the output cell, and the layout check expects its three rings.
+   * - L7
+     - minor
+     - Found while drawing the output cell: M3's gates are 0.15 um long since V1. With 0.5 um strips, a strip's met1 jumper would pass 0.005 um from the gate contact beside it (met1.2 asks 0.14 um), and a dummy's li1 tie would reach the strip across its gate.
+     - A row keeps a finger pitch of at least 1 um by widening its strips beside a gate under 0.5 um (0.85 um for M3), and a narrow gate's poly rises 0.1 um over the diffusion before its head widens.
+     - Built. The layout check, drc and lvs pass on the output cell, the junction check finds M3's wider strips in Magic's extraction within 5 percent, and a test reads the 0.85 um strips and their junctions.
    * - W1
      - serious
      - With the budget the study copy did not start at 9 of the 18 power-up points (every point at -40 C, ss at 27 C on both supplies, ff at 27 C and 1.08 V), and its rising 0.4 V step did not settle at tt, ss or ff. At ss, 27 C and 1.2 V the fast ramp ended in a relaxation cycle at 1.170 MHz, OUT between 0.332 and 0.449 V and the supply current between 26 and 61 uA against 42 uA at rest. The gain margin at rest was 4.5 to 7.1 dB, after the design procedure's goal had been eased to 4 dB. Ma1, the diode on va, carries about a quarter of Ma's current and is cut off for a third of each period. Holding Ma1 at a fifth of its rest current takes the main loop's gain margin from 6.9 to 0.4 dB, drawing 25 uA from OUT halves its phase margin, and with both its unity-gain frequency and its -180 degree point meet near 1.15 MHz. The Miller loop alone stays stable in every state.

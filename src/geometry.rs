@@ -71,34 +71,45 @@ impl Rect {
     }
 }
 
-/// Placement of an instance: an optional reflection about the x axis, then a shift.
+/// Placement of an instance: an optional reflection of y (about the x axis) and of x (about
+/// the y axis), then a shift. Both reflections together turn the instance by 180 degrees.
 #[derive(Clone, Copy, Debug, PartialEq, Eq, Default)]
 pub struct Transform {
     pub dx: i64,
     pub dy: i64,
     pub mirror_y: bool,
+    pub mirror_x: bool,
 }
 
 impl Transform {
     pub fn shift(dx: i64, dy: i64) -> Transform {
-        Transform { dx, dy, mirror_y: false }
+        Transform { dx, dy, mirror_y: false, mirror_x: false }
     }
 
     pub fn mirrored(dx: i64, dy: i64) -> Transform {
-        Transform { dx, dy, mirror_y: true }
+        Transform { dx, dy, mirror_y: true, mirror_x: false }
+    }
+
+    /// Reflects x, so that the left edge of the instance becomes its right edge.
+    pub fn flipped(dx: i64, dy: i64) -> Transform {
+        Transform { dx, dy, mirror_y: false, mirror_x: true }
     }
 
     pub fn apply(&self, r: &Rect) -> Rect {
-        if self.mirror_y {
-            Rect::new(r.x0 + self.dx, -r.y1 + self.dy, r.x1 + self.dx, -r.y0 + self.dy)
-        } else {
-            Rect::new(r.x0 + self.dx, r.y0 + self.dy, r.x1 + self.dx, r.y1 + self.dy)
-        }
+        let (x0, x1) = if self.mirror_x { (-r.x1, -r.x0) } else { (r.x0, r.x1) };
+        let (y0, y1) = if self.mirror_y { (-r.y1, -r.y0) } else { (r.y0, r.y1) };
+        Rect::new(x0 + self.dx, y0 + self.dy, x1 + self.dx, y1 + self.dy)
     }
 
     pub fn then(&self, outer: &Transform) -> Transform {
+        let dx = if outer.mirror_x { -self.dx } else { self.dx };
         let dy = if outer.mirror_y { -self.dy } else { self.dy };
-        Transform { dx: self.dx + outer.dx, dy: dy + outer.dy, mirror_y: self.mirror_y != outer.mirror_y }
+        Transform {
+            dx: dx + outer.dx,
+            dy: dy + outer.dy,
+            mirror_y: self.mirror_y != outer.mirror_y,
+            mirror_x: self.mirror_x != outer.mirror_x,
+        }
     }
 }
 
@@ -134,7 +145,7 @@ impl Instance {
                 out.push(Transform {
                     dx: self.at.dx + col * self.pitch_x,
                     dy: self.at.dy + row * self.pitch_y,
-                    mirror_y: self.at.mirror_y,
+                    ..self.at
                 });
             }
         }

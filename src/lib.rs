@@ -5,6 +5,7 @@ pub mod benches;
 pub mod build;
 pub mod cells;
 pub mod geometry;
+pub mod hierarchy;
 pub mod junctions;
 pub mod pdk;
 pub mod sizing;

@@ -108,6 +108,7 @@ pub mod rule {
     pub const DIFFTAP_10: i64 = 180;
     pub const POLY_7: i64 = 250;
     pub const POLY_8: i64 = 130;
+    pub const POLY_4: i64 = 75;
     pub const NSDM_PSDM_5A: i64 = 125;
     pub const LVTN_9: i64 = 180;
     pub const HVI_DIFF: i64 = 185;
@@ -120,10 +121,13 @@ pub mod rule {
     pub const LICON_5C: i64 = 60;
     pub const LICON_7: i64 = 120;
     pub const LICON_8: i64 = 50;
+    pub const LICON_8A: i64 = 80;
     pub const LICON_14: i64 = 190;
+    pub const LI_3: i64 = 170;
     pub const LI_5: i64 = 80;
     pub const CT_1: i64 = 170;
     pub const CT_2: i64 = 190;
+    pub const MET1_2: i64 = 140;
     pub const MET1_4: i64 = 30;
     pub const VIA_1A: i64 = 150;
     pub const VIA_5A: i64 = 85;

@@ -464,7 +464,7 @@ fn a_given_finger_count_is_used_and_a_bad_one_refused() {
 fn a_group_of_a_given_width_takes_one_finger_of_it() {
     // Ma1 at its narrow finger carries what Ma0 leaves of Ma's current
     let record = record();
-    let (ma1, ma0, ma) = (record.device("Ma1").unwrap(), record.device("Ma0").unwrap(), record.device("Ma").unwrap());
+    let (ma1, ma0) = (record.device("Ma1").unwrap(), record.device("Ma0").unwrap());
     println!("Ma1 {}/{} nm x {}, Ma0 x {}", ma1.finger_width(), ma1.l, ma1.fingers, ma0.fingers);
     assert_eq!((ma1.kind, ma1.finger_width(), ma1.l, ma1.fingers), (torab::pdk::DeviceKind::Pfet01v8Lvt, 420, 1000, 1));
     assert_eq!(ma0.fingers, 4);

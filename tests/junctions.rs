@@ -3,7 +3,7 @@
 use std::path::{Path, PathBuf};
 use std::process::Command;
 
-use torab::build::{all_cells, schematic_cells};
+use torab::build::{all_cells, amplifier};
 use torab::cells::row::{draw_row, Counters, EndTie, RowDevice, RowSpec, Slot, Strips};
 use torab::geometry::{Cell, Library, Rect, Transform};
 use torab::junctions::{check, compare, parse, read, Comparison, Junction, LIMIT_PERCENT};
@@ -50,7 +50,7 @@ fn compared(schematic: &str, extracted: &str) -> Comparison {
 #[test]
 fn one_finger_owns_both_end_strips() {
     // Strip 0.5 by 2 um: area 1 um2, perimeter 2 * (0.5 + 2) = 5 um, both ends whole
-    let strips = Strips { fingers: 1, width: 2000, pitch: 1500 };
+    let strips = Strips { fingers: 1, width: 2000, pitch: 1500, strip: 500 };
     assert_eq!(strips.strip(0).rect, Rect::new(0, 0, 500, 2000));
     assert_eq!(strips.strip(1).rect, Rect::new(1500, 0, 2000, 2000));
     assert_eq!(strips.junctions(0, true), um(1.0, 1.0, 5.0, 5.0));
@@ -63,7 +63,7 @@ fn one_finger_owns_both_end_strips() {
 #[test]
 fn two_fingers_share_their_middle_strip() {
     // Shared strip 0.5 by 2 um: half of 1 um2 is 0.5 um2, half of 5 um is 2.5 um
-    let strips = Strips { fingers: 2, width: 2000, pitch: 1500 };
+    let strips = Strips { fingers: 2, width: 2000, pitch: 1500, strip: 500 };
     assert_eq!(strips.strip(1).fingers, 2);
     assert_eq!(strips.junctions(0, true), um(1.0, 0.5, 5.0, 2.5));
     assert_eq!(strips.junctions(1, false), um(1.0, 0.5, 5.0, 2.5));
@@ -90,26 +90,29 @@ fn odd_finger_count_ends_in_a_drain_and_a_source() {
 }
 
 #[test]
-fn amplifier_devices_follow_their_own_rows() {
+fn group_cells_share_strips_between_devices_and_dummies() {
+    // The gain row: a dummy, then M2's first finger on a v2 strip that the two share; each
+    // takes half of the 0.5 by 3.795 um strip (0.94875 um2, 4.295 um), the dummy's outer strip
+    // on VSS is whole (1.8975 um2, 8.59 um)
     let record = record();
-    let circuit = schematic_cells(&record).unwrap().remove(0);
-    let found = junctions_of(&circuit);
+    let built = all_cells(&record).unwrap();
+    let gain = &built.iter().find(|b| b.top == "gain").unwrap().circuit;
+    let found = junctions_of(gain);
     let get = |name: &str| found.iter().find(|(n, _)| n == name).unwrap_or_else(|| panic!("{name} missing")).1;
-
-    // M2 has three fingers of 3.795/2 um, as worked above
     let m2 = record.device("M2").unwrap();
     assert_eq!((m2.fingers, m2.finger_width(), m2.l), (3, 3795, 2000));
-    assert_eq!(get("M2_1"), um(1.8975, 0.94875, 8.59, 4.295));
-    assert_eq!(get("M2_2"), um(0.94875, 0.94875, 4.295, 4.295));
-    assert_eq!(get("M2_3"), um(0.94875, 1.8975, 4.295, 8.59));
+    assert_eq!(get("M2_1"), um(0.94875, 0.94875, 4.295, 4.295));
+    assert_eq!(get("DUMMY_1"), um(0.94875, 1.8975, 4.295, 8.59));
 
-    // An even count ends in a drain at both ends
-    let m3 = record.device("M3").unwrap();
-    let last = format!("M3_{}", m3.fingers);
-    println!("M3: {} fingers of {} nm", m3.fingers, m3.finger_width());
-    assert_eq!(m3.fingers % 2, 0);
-    assert_eq!(get(&last).drain_area, 500 * m3.finger_width());
-    assert_eq!(get(&last).source_area, 250 * m3.finger_width());
+    // v2 lies on two strips, so its drains add up to two whole strips, the dummy's half included
+    let on_v2: i64 = gain
+        .elements
+        .iter()
+        .zip(&found)
+        .filter(|(e, _)| e.nets[0] == "V2")
+        .map(|(_, (_, j))| j.drain_area)
+        .sum();
+    assert_eq!(on_v2, 2 * 500 * 3795);
 }
 
 #[test]
@@ -163,7 +166,7 @@ fn layout_draws_the_strips() {
     let drawn: Vec<Rect> = shapes.iter().filter(|(layer, _)| *layer == Layer::Diff).map(|(_, r)| *r).collect();
     let origin = drawn.iter().fold(drawn[0], |a, r| a.union(r));
     let diffusion: Vec<Rect> = drawn.iter().map(|r| Rect::new(r.x0 - origin.x0, r.y0 - origin.y0, r.x1 - origin.x0, r.y1 - origin.y0)).collect();
-    let strips = Strips { fingers: 4, width: 2000, pitch: 1500 };
+    let strips = Strips { fingers: 4, width: 2000, pitch: 1500, strip: 500 };
     for t in 0..=4 {
         let strip = strips.strip(t).rect;
         let inside = diffusion.iter().any(|d| d.x0 <= strip.x0 && strip.x1 <= d.x1 && d.y0 <= strip.y0 && strip.y1 <= d.y1);
@@ -178,7 +181,8 @@ fn layout_draws_the_strips() {
 fn every_generated_transistor_carries_its_junctions() {
     let record = record();
     let mut circuits: Vec<Circuit> = all_cells(&record).unwrap().into_iter().map(|b| b.circuit).collect();
-    circuits.extend(schematic_cells(&record).unwrap());
+    let built = all_cells(&record).unwrap();
+    circuits.push(amplifier(&record, &built).unwrap().0);
     let mut checked = 0;
     for circuit in &circuits {
         let text = circuit.to_spice();

@@ -391,10 +391,30 @@ fn missing_or_garbled_samples_are_refused() {
 }
 
 /// A study copy of the committed schematic with the test budget times `scale`, for the report to check.
+/// The committed netlists of every cell but the amplifier, one after another, as the report
+/// reads them beside a study copy.
+fn committed_cells() -> String {
+    let mut paths: Vec<PathBuf> = std::fs::read_dir(root().join("cells"))
+        .unwrap()
+        .map(|e| e.unwrap().path())
+        .filter(|p| p.extension().is_some_and(|x| x == "spice") && !p.ends_with("acbc.spice"))
+        .collect();
+    paths.sort();
+    paths.iter().map(|p| std::fs::read_to_string(p).unwrap()).collect()
+}
+
+/// A study copy in a folder of its own, beside the committed netlists of the cells it places.
 fn test_copy(name: &str, scale: f64) -> String {
     let wiring = Wiring::read(&case("good.toml")).unwrap();
     let schematic = std::fs::read_to_string(root().join("cells/acbc.spice")).unwrap();
-    let path = scratch(name).join("acbc.spice");
+    let folder = scratch(name);
+    for entry in std::fs::read_dir(root().join("cells")).unwrap() {
+        let cell = entry.unwrap().path();
+        if !cell.ends_with("acbc.spice") {
+            std::fs::copy(&cell, folder.join(cell.file_name().unwrap())).unwrap();
+        }
+    }
+    let path = folder.join("acbc.spice");
     std::fs::write(&path, study_copy(&schematic, &wiring, "cells/acbc.spice", scale).unwrap()).unwrap();
     path.to_str().unwrap().to_string()
 }
@@ -784,16 +804,19 @@ fn report_refuses_a_copy_that_does_not_hold_the_budget() {
     let wiring = Wiring::read(&case("good.toml")).unwrap();
     let schematic = std::fs::read_to_string(root().join("cells/acbc.spice")).unwrap();
     let copy = study_copy(&schematic, &wiring, "cells/acbc.spice", 1.0).unwrap();
-    assert!(check_copy(&copy, &wiring, 1.0).unwrap(), "the committed transistors carry their junction areas");
+    let cells = committed_cells();
+    assert!(check_copy(&copy, &cells, &wiring, 1.0).unwrap(), "the committed transistors carry their junction areas");
 
-    // A schematic whose transistors lack their junction areas is told apart
-    let bare: String = schematic
+    // Cells whose transistors lack their junction areas are told apart, and a copy without
+    // any transistor, in it or in its cells, is refused
+    let bare: String = cells
         .lines()
         .map(|line| line.split_whitespace().filter(|word| !["ad=", "as=", "pd=", "ps="].iter().any(|key| word.starts_with(key))).collect::<Vec<_>>().join(" "))
         .collect::<Vec<_>>()
         .join("\n");
-    let bare_copy = study_copy(&bare, &wiring, "cells/acbc.spice", 1.0).unwrap();
-    assert!(!check_copy(&bare_copy, &wiring, 1.0).unwrap());
+    assert!(!check_copy(&copy, &bare, &wiring, 1.0).unwrap());
+    let message = check_copy(&copy, "", &wiring, 1.0).unwrap_err();
+    assert!(message.contains("no transistors"), "{message}");
 
     // Another value, a lost line, a garbled line, a doubled line
     let cases = [
@@ -804,14 +827,14 @@ fn report_refuses_a_copy_that_does_not_hold_the_budget() {
         (schematic.clone(), "does not hold the budget"),
     ];
     for (text, expected) in cases {
-        let message = check_copy(&text, &wiring, 1.0).unwrap_err();
+        let message = check_copy(&text, &cells, &wiring, 1.0).unwrap_err();
         println!("{message}");
         assert!(message.contains(expected), "{message}");
     }
 
     // Junction areas on every transistor are told apart from none
-    let with_areas = copy.replace(" w=", " ad=1 as=1 pd=4 ps=4 w=");
-    assert!(check_copy(&with_areas, &wiring, 1.0).unwrap());
+    let with_areas = bare.replace(" w=", " ad=1 as=1 pd=4 ps=4 w=");
+    assert!(check_copy(&copy, &with_areas, &wiring, 1.0).unwrap());
 }
 
 // Budget times a factor
@@ -832,19 +855,20 @@ fn scaled_copy_holds_the_budget_times_its_factor() {
     }
 
     // Accepted only when told the same factor
-    assert!(check_copy(&copy, &wiring, 1.25).is_ok());
-    let message = check_copy(&copy, &wiring, 1.0).unwrap_err();
+    let cells = committed_cells();
+    assert!(check_copy(&copy, &cells, &wiring, 1.25).is_ok());
+    let message = check_copy(&copy, &cells, &wiring, 1.0).unwrap_err();
     assert!(message.contains("does not hold the budget"), "{message}");
     let plain = study_copy(&std::fs::read_to_string(root().join("cells/acbc.spice")).unwrap(), &wiring, "cells/acbc.spice", 1.0).unwrap();
-    let message = check_copy(&plain, &wiring, 1.25).unwrap_err();
+    let message = check_copy(&plain, &cells, &wiring, 1.25).unwrap_err();
     assert!(message.contains("does not hold the budget"), "{message}");
 
     // The header must name the same factor as the values
     let relabelled = copy.replacen("times 1.25 as", "as", 1);
-    let message = check_copy(&relabelled, &wiring, 1.25).unwrap_err();
+    let message = check_copy(&relabelled, &cells, &wiring, 1.25).unwrap_err();
     assert!(message.contains("names the budget times 1, not times 1.25"), "{message}");
     let garbled = copy.replacen("times 1.25 as", "times many as", 1);
-    let message = check_copy(&garbled, &wiring, 1.25).unwrap_err();
+    let message = check_copy(&garbled, &cells, &wiring, 1.25).unwrap_err();
     assert!(message.contains("'many' is not a finite positive number"), "{message}");
 }
 

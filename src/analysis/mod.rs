@@ -6,6 +6,7 @@ pub mod loopbench;
 pub mod loopreport;
 pub mod network;
 pub mod ngspice;
+pub mod opcompare;
 pub mod paper;
 pub mod stretch;
 pub mod table2;

@@ -143,8 +143,9 @@ pub fn copy_scale(copy: &str) -> Result<f64, String> {
 }
 
 /// Checks that a study copy holds exactly the budget times `scale` and says so in its header,
-/// and tells whether its transistors carry drain and source areas.
-pub fn check_copy(copy: &str, wiring: &Wiring, scale: f64) -> Result<bool, String> {
+/// and tells whether the transistors of the copy and of the cells it places (`cells`, their
+/// netlists one after another) carry drain and source areas.
+pub fn check_copy(copy: &str, cells: &str, wiring: &Wiring, scale: f64) -> Result<bool, String> {
     let found = copy_capacitors(copy)?;
     let expected: BTreeMap<String, f64> = wiring.nets.iter().map(|(net, entry)| (net.clone(), entry.ff * scale)).collect();
     if found != expected {
@@ -155,7 +156,7 @@ pub fn check_copy(copy: &str, wiring: &Wiring, scale: f64) -> Result<bool, Strin
     if named != scale {
         return Err(format!("the study copy's header names the budget times {named}, not times {scale}"));
     }
-    let transistors: Vec<&str> = copy.lines().filter(|line| line.contains("sky130_fd_pr__") && line.contains("fet_")).collect();
+    let transistors: Vec<&str> = copy.lines().chain(cells.lines()).filter(|line| line.contains("sky130_fd_pr__") && line.contains("fet_")).collect();
     if transistors.is_empty() {
         return Err("the study copy has no transistors".to_string());
     }
@@ -777,6 +778,8 @@ pub struct Runs<'a> {
     /// The study copy with the budget, and the copy with the budget times `scale`.
     pub copy: &'a str,
     pub scaled_copy: &'a str,
+    /// The netlists of the cells that the copies place, one after another
+    pub cells: &'a str,
     pub scale: f64,
     /// values.csv of the loop bench at 27 C on the plain schematic and on the study copy.
     pub plain: &'a [Value],
@@ -825,8 +828,8 @@ pub fn report(
     source: &str,
 ) -> Result<String, String> {
     let limits = limits(spec)?;
-    let junctions = check_copy(runs.copy, wiring, 1.0)?;
-    check_copy(runs.scaled_copy, wiring, runs.scale).map_err(|e| format!("scaled copy: {e}"))?;
+    let junctions = check_copy(runs.copy, runs.cells, wiring, 1.0)?;
+    check_copy(runs.scaled_copy, runs.cells, wiring, runs.scale).map_err(|e| format!("scaled copy: {e}"))?;
     let (vdd, low_vdd) = (targets.supply.vdd, targets.supply.vdd_low);
     let gm_goal = targets.goal.gain_margin_db;
     let mut text = String::new();

@@ -6,7 +6,9 @@ use std::process::ExitCode;
 use torab::analysis::wiring::Wiring;
 use torab::analysis::{datasheet, design, gmid::Tables, loopbench, loopreport, optable, paper, stretch, wiringstudy};
 
-const USAGE: &str = "usage: torab build [--record FILE] [--out DIR]
+const USAGE: &str = "usage: torab build [--record FILE] [--out DIR] [--limits FILE]
+       torab hierarchy [--cells DIR] [--record FILE]
+       torab op-compare --before DIR --after DIR [--percent P]
        torab size [--targets FILE] [--tables DIR] [--wiring FILE] [--out FILE]
        torab check [--record FILE] [--targets FILE] [--tables DIR] [--wiring FILE]
        torab op-table [--record FILE] [--targets FILE] [--tables DIR] [--runs DIR] [--sens DIR] [--out FILE]
@@ -40,6 +42,8 @@ fn main() -> ExitCode {
         Some("loop-report") => loop_report(&args[1..]),
         Some("stretch-report") => stretch_report(&args[1..]),
         Some("junctions") => junctions(&args[1..]),
+        Some("hierarchy") => hierarchy(&args[1..]),
+        Some("op-compare") => op_compare(&args[1..]),
         Some("wiring-study") => wiring_study(&args[1..]),
         Some("wiring-report") => wiring_report(&args[1..]),
         Some("wiring-mc300") => wiring_mc300(&args[1..]),
@@ -76,8 +80,15 @@ fn options(args: &[String], known: &mut [(&str, PathBuf)]) -> Result<(), String>
 }
 
 fn build(args: &[String]) -> Result<(), String> {
-    let mut known = [("--record", PathBuf::from("designs/acbc.toml")), ("--out", PathBuf::from("build"))];
+    let mut known = [
+        ("--record", PathBuf::from("designs/acbc.toml")),
+        ("--out", PathBuf::from("build")),
+        ("--limits", PathBuf::from("signoff/acbc.limits.toml")),
+    ];
     options(args, &mut known)?;
+    let spec = torab::analysis::datasheet::read_spec(&known[2].1)?;
+    let area = spec.iter().find(|row| row.name == "area").ok_or_else(|| format!("{}: no row area", known[2].1.display()))?;
+    let area_max = area.max.ok_or_else(|| format!("{}: the row area has no max", known[2].1.display()))?;
     let output = torab::build::build(&known[0].1, &known[1].1)?;
     for view in &output.views {
         println!(
@@ -88,13 +99,56 @@ fn build(args: &[String]) -> Result<(), String> {
             view.gds.len()
         );
     }
+    let bbox = output.placement_bbox;
+    let area_um2 = bbox.area() as f64 * 1e-6;
     println!(
-        "gds of the {} cells that the amplifier places, in one library with every shared subcell once: {} B (budget {} B)",
-        output.views.len() - torab::build::PRIMITIVE_CELLS.len(),
-        output.library_bytes,
-        torab::build::LIBRARY_BUDGET
+        "placement {}: every cell of the amplifier once in the floorplan, no routing: gds {} B (budget {} B), \
+         bounding box {:.2} x {:.2} um = {:.0} um2 against the {:.0} {} of the stretch row area",
+        output.placement.display(),
+        output.placement_bytes,
+        torab::build::LIBRARY_BUDGET,
+        bbox.width() as f64 * 1e-3,
+        bbox.height() as f64 * 1e-3,
+        area_um2,
+        area_max,
+        area.unit
     );
     Ok(())
+}
+
+fn hierarchy(args: &[String]) -> Result<(), String> {
+    let mut known = [("--cells", PathBuf::from("cells")), ("--record", PathBuf::from("designs/acbc.toml"))];
+    options(args, &mut known)?;
+    let record = torab::sizing::Record::read(&known[1].1).map_err(|e| e.to_string())?;
+    let cells = torab::hierarchy::read_folder(&known[0].1)?;
+    let report = torab::hierarchy::check(&cells, "acbc", &record)?;
+    print!("{report}");
+    println!("hierarchy of acbc: group cells and MIM cells only, every device of the record in exactly one group cell");
+    Ok(())
+}
+
+fn op_compare(args: &[String]) -> Result<(), String> {
+    let mut known = [("--before", PathBuf::new()), ("--after", PathBuf::new()), ("--percent", PathBuf::from("0.5"))];
+    options(args, &mut known)?;
+    if known[0].1.as_os_str().is_empty() || known[1].1.as_os_str().is_empty() {
+        return Err(format!("--before and --after are needed\n{USAGE}"));
+    }
+    let percent: f64 = known[2].1.to_string_lossy().parse().map_err(|_| format!("--percent {} is not a number", known[2].1.display()))?;
+    let before = optable::read_runs(&known[0].1)?;
+    let after = optable::read_runs(&known[1].1)?;
+    let comparison = torab::analysis::opcompare::compare(&before, &after, percent)?;
+    print!("{}", torab::analysis::opcompare::report(&comparison, percent));
+    Ok(())
+}
+
+/// The netlists of every other cell in the folder of a schematic, one after another.
+fn cells_beside(schematic: &std::path::Path) -> Result<String, String> {
+    let folder = schematic.parent().ok_or_else(|| format!("{}: no folder", schematic.display()))?;
+    let mut text = String::new();
+    for path in torab::hierarchy::spice_files(folder)?.into_iter().filter(|p| p != schematic) {
+        text.push_str(&std::fs::read_to_string(&path).map_err(|e| format!("{}: {e}", path.display()))?);
+    }
+    Ok(text)
 }
 
 fn size(args: &[String]) -> Result<(), String> {
@@ -433,9 +487,11 @@ fn wiring_report(args: &[String]) -> Result<(), String> {
 
     let read = |name: &str| std::fs::read_to_string(arg(name)).map_err(|e| format!("{}: {e}", arg(name).display()));
     let (copy, scaled_copy) = (read("--copy")?, read("--scaled-copy")?);
+    let cells = cells_beside(&arg("--copy"))?;
     let runs = wiringstudy::Runs {
         copy: &copy,
         scaled_copy: &scaled_copy,
+        cells: &cells,
         scale,
         plain: &plain,
         corners: &corners,

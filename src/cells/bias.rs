@@ -8,13 +8,13 @@ use crate::pdk::Device;
 use crate::sizing::Record;
 
 /// A device of the record with its nets in upper case, as the cell's ports name them.
-struct Member {
-    row: RowDevice,
-    device: Device,
-    body: String,
+pub(crate) struct Member {
+    pub(crate) row: RowDevice,
+    pub(crate) device: Device,
+    pub(crate) body: String,
 }
 
-fn member(record: &Record, name: &str) -> Result<Member, String> {
+pub(crate) fn member(record: &Record, name: &str) -> Result<Member, String> {
     let device = record.device(name).map_err(|e| e.to_string())?;
     let nets = record.nets_of(name).map_err(|e| e.to_string())?;
     if nets.len() != 4 {
@@ -71,7 +71,7 @@ pub fn drain_plan(counts: &[(usize, i64)]) -> Result<Vec<Slot>, String> {
 /// A ring of rows for devices of one type and finger size. The devices are split evenly
 /// over the rows, each run of a shared source net apart from the next by a dummy, and the
 /// second row is the mirror image of the first in its finger order.
-fn section(record: &Record, prefix: &str, names: &[&str], rows: usize, tap: Tap, ends: EndTie) -> Result<Section, String> {
+pub(crate) fn section(record: &Record, prefix: &str, names: &[&str], rows: usize, tap: Tap, ends: EndTie) -> Result<Section, String> {
     let members: Vec<Member> = names.iter().map(|n| member(record, n)).collect::<Result<_, _>>()?;
     let first = &members[0];
     for m in &members {
@@ -136,11 +136,11 @@ fn section(record: &Record, prefix: &str, names: &[&str], rows: usize, tap: Tap,
         specs.push(RowSpec::planned(&name, first.device, devices.clone(), &plan, &rail, &rail, &buses, ends)?);
     }
     check_counts(prefix, &specs, &members)?;
-    Ok(Section { rows: specs, tap, net: rail, guard: None })
+    Ok(Section::of_rows(specs, tap, &rail))
 }
 
 /// Every device of a section has exactly its record's fingers.
-fn check_counts(prefix: &str, specs: &[RowSpec], members: &[Member]) -> Result<(), String> {
+pub(crate) fn check_counts(prefix: &str, specs: &[RowSpec], members: &[Member]) -> Result<(), String> {
     for (d, m) in members.iter().enumerate() {
         let drawn: i64 = specs.iter().map(|s| s.fingers.iter().filter(|f| **f == Finger::Device(d)).count() as i64).sum();
         if drawn != m.device.fingers {
@@ -153,8 +153,8 @@ fn check_counts(prefix: &str, specs: &[RowSpec], members: &[Member]) -> Result<(
 /// Ports of a cell: every bus of every section, then the rails and ring nets.
 fn ports_of(sections: &[Section]) -> Vec<String> {
     let mut ports: Vec<String> = Vec::new();
-    let buses = sections.iter().flat_map(|s| s.rows[0].buses.iter());
-    let rails = sections.iter().flat_map(|s| [&s.rows[0].rail, &s.net]);
+    let buses = sections.iter().flat_map(|s| s.bands.iter().flat_map(|band| band[0].buses.iter()));
+    let rails = sections.iter().flat_map(|s| s.bands.iter().map(|band| &band[0].rail).chain([&s.net]));
     for net in buses.chain(rails) {
         if !ports.contains(net) {
             ports.push(net.clone());
@@ -163,7 +163,7 @@ fn ports_of(sections: &[Section]) -> Vec<String> {
     ports
 }
 
-fn build(name: &str, about: &str, sections: &[Section]) -> Result<Built, String> {
+pub(crate) fn build(name: &str, about: &str, sections: &[Section]) -> Result<Built, String> {
     let ports = ports_of(sections);
     let ports: Vec<&str> = ports.iter().map(String::as_str).collect();
     group(name, about, &ports, sections)
@@ -229,7 +229,7 @@ pub fn startup(record: &Record) -> Result<Built, String> {
         body: stack[0].body.clone(),
     };
     pullup.check()?;
-    let pullup = Section { rows: vec![pullup], tap: Tap::N, net: stack[0].body.clone(), guard: None };
+    let pullup = Section::of_rows(vec![pullup], Tap::N, &stack[0].body);
     build(
         "startup",
         "startup: reference resistor MR and MRC, native MSU in its own p-tap ring, pull-up stack MPU1 to MPU3",

@@ -12,6 +12,8 @@ const STRAP_WIDTH: i64 = 400;
 const STRAP_PITCH: i64 = 800;
 /// Gap between the outer edges of two stacked sections.
 pub const SECTION_GAP: i64 = 1400;
+/// Gap between the metal of two bands of rows in one ring.
+pub const BAND_GAP: i64 = 1400;
 /// Width and pitch of the met3 risers that join a net's wires on the right of the rings.
 const RISER_WIDTH: i64 = 400;
 const RISER_PITCH: i64 = 800;
@@ -20,21 +22,41 @@ const GUARD_GAP: i64 = 600;
 /// Gap between the outermost ring and the first riser or pin.
 const EXIT_GAP: i64 = 700;
 
-/// One or two rows in a guard ring. A second row is mirrored below the first, shares its
-/// rail and has its buses strapped to the first row's on the left.
+/// Rows in a guard ring, in bands stacked bottom up. A band is one row, or two rows of one
+/// type with the second mirrored below the first on a shared rail and its buses strapped to
+/// the first row's on the left. The rows of different bands may differ in finger size, buses
+/// and rail.
 #[derive(Clone, Debug)]
 pub struct Section {
-    pub rows: Vec<RowSpec>,
+    pub bands: Vec<Vec<RowSpec>>,
     pub tap: Tap,
     pub net: String,
     /// Net of a p-tap ring around an n-well ring
     pub guard: Option<String>,
 }
 
+impl Section {
+    /// A ring around one band of rows.
+    pub fn of_rows(rows: Vec<RowSpec>, tap: Tap, net: &str) -> Section {
+        Section { bands: vec![rows], tap, net: net.to_string(), guard: None }
+    }
+
+    /// Every row of every band.
+    pub fn rows(&self) -> impl Iterator<Item = &RowSpec> {
+        self.bands.iter().flatten()
+    }
+}
+
+/// Where a band sits inside its section, worked out before anything is drawn.
+struct BandFrame {
+    dy: i64,
+    left: i64,
+}
+
 /// Where a section sits, worked out before anything is drawn.
 struct Frame {
     dy: i64,
-    left: i64,
+    bands: Vec<BandFrame>,
     ring: RingSpec,
     guard: Option<RingSpec>,
 }
@@ -45,7 +67,7 @@ impl Frame {
     }
 }
 
-/// A bus of one net that leaves its section to the right, at a height of the whole cell. The
+/// A bus of one net that leaves its band to the right, at a height of the whole cell. The
 /// first bus of each net runs on to the net's pin, the others end at its riser.
 struct Exit {
     net: String,
@@ -54,15 +76,20 @@ struct Exit {
 }
 
 fn check_section(name: &str, index: usize, section: &Section) -> Result<(), String> {
-    let first = section.rows.first().ok_or_else(|| format!("{name}: section {index} has no row"))?;
-    if section.rows.len() > 2 {
-        return Err(format!("{name}: section {index} has {} rows, at most two fit a ring", section.rows.len()));
+    if section.bands.is_empty() {
+        return Err(format!("{name}: section {index} has no row"));
     }
-    if section.rows.iter().any(|r| r.buses != first.buses || r.rail != first.rail || r.device.kind != first.device.kind) {
-        return Err(format!("{name}: the rows of section {index} must share their type, buses and rail"));
-    }
-    if first.device.kind.is_pmos() != (section.tap == Tap::N) {
-        return Err(format!("{name}: a {} row needs the other guard ring", first.device.kind));
+    for band in &section.bands {
+        let first = band.first().ok_or_else(|| format!("{name}: section {index} has an empty band"))?;
+        if band.len() > 2 {
+            return Err(format!("{name}: section {index} has a band of {} rows, at most two share a rail", band.len()));
+        }
+        if band.iter().any(|r| r.buses != first.buses || r.rail != first.rail || r.device.kind != first.device.kind) {
+            return Err(format!("{name}: the rows of a band of section {index} must share their type, buses and rail"));
+        }
+        if first.device.kind.is_pmos() != (section.tap == Tap::N) {
+            return Err(format!("{name}: a {} row needs the other guard ring", first.device.kind));
+        }
     }
     if section.guard.is_some() && section.tap != Tap::N {
         return Err(format!("{name}: only an n-well ring takes a guard ring"));
@@ -70,10 +97,10 @@ fn check_section(name: &str, index: usize, section: &Section) -> Result<(), Stri
     Ok(())
 }
 
-/// Left edge of the straps of a two-row section, or 0 for one row.
-fn strap_left(section: &Section) -> i64 {
-    if section.rows.len() == 2 {
-        -1000 - STRAP_PITCH * (section.rows[0].buses.len() as i64 - 1) - STRAP_WIDTH / 2
+/// Left edge of the straps of a two-row band, or 0 for one row.
+fn strap_left(band: &[RowSpec]) -> i64 {
+    if band.len() == 2 {
+        -1000 - STRAP_PITCH * (band[0].buses.len() as i64 - 1) - STRAP_WIDTH / 2
     } else {
         0
     }
@@ -87,30 +114,43 @@ pub fn group(name: &str, about: &str, ports: &[&str], sections: &[Section]) -> R
     }
     let mirror_y = 2 * SOURCE_BUS_Y;
 
-    // Place the rings of every section, bottom up
+    // Place the bands of each section bottom up, then the rings of every section
     let mut frames = Vec::new();
     let mut next_bottom = 0;
     for section in sections {
-        let first = &section.rows[0];
-        let left = strap_left(section);
-        let bottom = section.rows.get(1).map_or(first.bottom(), |second| mirror_y - second.top());
-        let right = section.rows.iter().map(RowSpec::length).max().expect("a row");
-        let ring = RingSpec::around(section.tap, Rect::new(left, bottom, right, first.top()), RING_MARGIN, &section.net);
+        let mut bands = Vec::new();
+        let mut area: Option<Rect> = None;
+        let mut band_bottom = 0;
+        for band in &section.bands {
+            let first = &band[0];
+            let left = strap_left(band);
+            let bottom = band.get(1).map_or(first.bottom(), |second| mirror_y - second.top());
+            let right = band.iter().map(RowSpec::length).max().expect("a row");
+            let dy = band_bottom - bottom;
+            let extent = Rect::new(left, bottom + dy, right, first.top() + dy);
+            band_bottom = extent.y1 + BAND_GAP;
+            area = Some(area.map_or(extent, |a| a.union(&extent)));
+            bands.push(BandFrame { dy, left });
+        }
+        let area = area.expect("a band");
+        let ring = RingSpec::around(section.tap, area, RING_MARGIN, &section.net);
         let guard = section.guard.as_ref().map(|net| RingSpec::around(Tap::P, ring.extent(), GUARD_GAP, net));
-        let mut frame = Frame { dy: 0, left, ring, guard };
+        let mut frame = Frame { dy: 0, bands, ring, guard };
         frame.dy = next_bottom - frame.outermost().extent().y0;
         next_bottom = frame.outermost().extent().y1 + frame.dy + SECTION_GAP;
         frames.push(frame);
     }
 
-    // List the buses that leave each section, and the nets that need a riser
+    // List the buses that leave each band, and the nets that need a riser
     let mut exits: Vec<Exit> = Vec::new();
     for (section, frame) in sections.iter().zip(&frames) {
-        let first = &section.rows[0];
-        let lines = std::iter::once((&first.rail, SOURCE_BUS_Y)).chain(first.buses.iter().enumerate().map(|(k, n)| (n, first.bus_y(k))));
-        for (net, y) in lines {
-            let pinned = !exits.iter().any(|e| &e.net == net);
-            exits.push(Exit { net: net.clone(), y: y + frame.dy, pinned });
+        for (band, place) in section.bands.iter().zip(&frame.bands) {
+            let first = &band[0];
+            let lines = std::iter::once((&first.rail, SOURCE_BUS_Y)).chain(first.buses.iter().enumerate().map(|(k, n)| (n, first.bus_y(k))));
+            for (net, y) in lines {
+                let pinned = !exits.iter().any(|e| &e.net == net);
+                exits.push(Exit { net: net.clone(), y: y + place.dy + frame.dy, pinned });
+            }
         }
     }
     let mut shared: Vec<String> = Vec::new();
@@ -127,7 +167,7 @@ pub fn group(name: &str, about: &str, ports: &[&str], sections: &[Section]) -> R
     let pin_start = outer_right + EXIT_GAP + RISER_PITCH * shared.len() as i64;
     let edge = pin_start + PIN_LENGTH;
 
-    // Draw each section: rows, straps, implants and rings
+    // Draw each section: the rows, straps and implants of every band, and the rings
     let mut lib = Library::new();
     add_via_cells(&mut lib);
     add_tiles(&mut lib);
@@ -135,58 +175,71 @@ pub fn group(name: &str, about: &str, ports: &[&str], sections: &[Section]) -> R
     let mut counters = Counters::default();
     let mut cell = Cell::new(name);
     let mut leaving = exits.iter();
+    let mut tied = Vec::new();
+    let mut covered: Option<(Rect, Rect)> = None;
     for (section, frame) in sections.iter().zip(&frames) {
-        let first = &section.rows[0];
-        let dy = frame.dy;
-        let at = Transform::shift(0, dy);
+        for (band, place) in section.bands.iter().zip(&frame.bands) {
+            let first = &band[0];
+            let dy = place.dy + frame.dy;
+            let at = Transform::shift(0, dy);
 
-        // Run the first row's rail and buses out to their riser or pin, the second row's to the straps
-        let mut spans = Vec::new();
-        for (k, exit) in leaving.by_ref().take(1 + first.buses.len()).enumerate() {
-            let to = if exit.pinned { edge } else { riser_x(&exit.net) + RISER_WIDTH / 2 };
-            let from = if k == 0 && first.rail == section.net { frame.ring.outer().x0 } else { frame.left };
-            spans.push(Some((from, to)));
-        }
-        draw_row(&mut lib, &mut cell, first, at, &spans, &mut circuit, &mut counters);
-        if let Some(second) = section.rows.get(1) {
-            let mirrored = Transform::mirrored(0, mirror_y).then(&at);
-            let mut spans = vec![None];
-            spans.extend(second.buses.iter().map(|_| Some((frame.left, second.length()))));
-            draw_row(&mut lib, &mut cell, second, mirrored, &spans, &mut circuit, &mut counters);
+            // Run the first row's rail and buses out to their riser or pin, the second row's to the straps
+            let mut spans = Vec::new();
+            for (k, exit) in leaving.by_ref().take(1 + first.buses.len()).enumerate() {
+                let to = if exit.pinned { edge } else { riser_x(&exit.net) + RISER_WIDTH / 2 };
+                let from = if k == 0 && first.rail == section.net { frame.ring.outer().x0 } else { place.left };
+                spans.push(Some((from, to)));
+            }
+            draw_row(&mut lib, &mut cell, first, at, &spans, &mut circuit, &mut counters);
+            if let Some(second) = band.get(1) {
+                let mirrored = Transform::mirrored(0, mirror_y).then(&at);
+                let mut spans = vec![None];
+                spans.extend(second.buses.iter().map(|_| Some((place.left, second.length()))));
+                draw_row(&mut lib, &mut cell, second, mirrored, &spans, &mut circuit, &mut counters);
 
-            // Strap each bus of the top row to its twin below
-            let land = BUS / 2;
-            for k in 0..first.buses.len() {
-                let x = -1000 - STRAP_PITCH * k as i64;
-                let y_top = first.bus_y(k);
-                let y_bottom = mirror_y - y_top;
-                cell.wire(Layer::Met1, at.apply(&Rect::new(x - STRAP_WIDTH / 2, y_bottom - land, x + STRAP_WIDTH / 2, y_top + land)));
-                cell.place(Instance::single(VIA1, Transform::shift(x, y_top + dy)));
-                cell.place(Instance::single(VIA1, Transform::shift(x, y_bottom + dy)));
+                // Strap each bus of the top row to its twin below
+                let land = BUS / 2;
+                for k in 0..first.buses.len() {
+                    let x = -1000 - STRAP_PITCH * k as i64;
+                    let y_top = first.bus_y(k);
+                    let y_bottom = mirror_y - y_top;
+                    cell.wire(Layer::Met1, at.apply(&Rect::new(x - STRAP_WIDTH / 2, y_bottom - land, x + STRAP_WIDTH / 2, y_top + land)));
+                    cell.place(Instance::single(VIA1, Transform::shift(x, y_top + dy)));
+                    cell.place(Instance::single(VIA1, Transform::shift(x, y_bottom + dy)));
+                }
+            }
+
+            // Gather the band's diffusion and poly under the section's implants
+            let mut band_diffusion = Rect::new(0, 0, first.length(), first.finger_width());
+            let mut band_poly = first.poly();
+            if let Some(second) = band.get(1) {
+                let mirror = Transform::mirrored(0, mirror_y);
+                band_diffusion = band_diffusion.union(&mirror.apply(&Rect::new(0, 0, second.length(), second.finger_width())));
+                band_poly = band_poly.union(&mirror.apply(&second.poly()));
+            }
+            let (band_diffusion, band_poly) = (at.apply(&band_diffusion), at.apply(&band_poly));
+            covered = Some(covered.map_or((band_diffusion, band_poly), |(d, p): (Rect, Rect)| (d.union(&band_diffusion), p.union(&band_poly))));
+
+            if first.rail == section.net {
+                tied.push(SOURCE_BUS_Y + dy);
             }
         }
 
-        // Cover the rows' diffusion with one set of implants
-        let mut diffusion = Rect::new(0, 0, first.length(), first.finger_width());
-        let mut poly = first.poly();
-        if let Some(second) = section.rows.get(1) {
-            let mirror = Transform::mirrored(0, mirror_y);
-            diffusion = diffusion.union(&mirror.apply(&Rect::new(0, 0, second.length(), second.finger_width())));
-            poly = poly.union(&mirror.apply(&second.poly()));
-        }
-        for (layer, rect) in implants(first.device.kind, diffusion, poly) {
-            cell.add(layer, at.apply(&rect));
+        // Cover the diffusion of every band with one set of implants, which also spans the
+        // buses between the bands, where no diffusion lies
+        let (diffusion, poly) = covered.take().expect("a band");
+        for (layer, rect) in implants(section.bands[0][0].device.kind, diffusion, poly) {
+            cell.add(layer, rect);
         }
 
-        // Draw the rings and tie the rail to its own
-        draw_ring(&mut cell, &frame.ring, dy);
+        // Draw the rings, and tie each rail on the ring's net to the ring's left side; the rail
+        // crosses the right side on its way to its pin or riser
+        draw_ring(&mut cell, &frame.ring, frame.dy);
         if let Some(guard) = &frame.guard {
-            draw_ring(&mut cell, guard, dy);
+            draw_ring(&mut cell, guard, frame.dy);
         }
-        if first.rail == section.net {
-            for x in [frame.ring.outer().x0 + RING_WIDTH / 2, frame.ring.inner.x1 + RING_WIDTH / 2] {
-                cell.place(Instance::single(VIA1, Transform::shift(x, SOURCE_BUS_Y + dy)));
-            }
+        for y in tied.drain(..) {
+            cell.place(Instance::single(VIA1, Transform::shift(frame.ring.outer().x0 + RING_WIDTH / 2, y)));
         }
     }
 

@@ -58,6 +58,6 @@ pub fn mirror(name: &str, a: &Side, b: &Side, source: &str, tap: Tap, about: &st
     let row = RowSpec::planned(&format!("{name}_row"), a.device, devices, &plan, source, source, &buses, EndTie::Rail)?;
     let mut ports: Vec<&str> = buses.iter().map(String::as_str).collect();
     ports.push(source);
-    let section = Section { rows: vec![row], tap, net: source.to_string(), guard: None };
+    let section = Section::of_rows(vec![row], tap, source);
     group(name, about, &ports, &[section])
 }

@@ -6,8 +6,10 @@ pub mod group;
 pub mod mim;
 pub mod mirror;
 pub mod pair;
+pub mod placement;
 pub mod ring;
 pub mod row;
+pub mod signal;
 
 use crate::geometry::{Cell, Instance, Library, Rect, Transform};
 use crate::pdk::{rule, Layer};

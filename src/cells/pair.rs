@@ -43,7 +43,7 @@ pub fn pair(m11: &Device, m12: &Device) -> Result<Built, String> {
         RowSpec::planned(name, *m11, devices.clone(), &plan(first), "TAIL", "TAIL", &buses, EndTie::Rail)
     };
     let section = Section {
-        rows: vec![row("pair_row_top", 0)?, row("pair_row_bottom", 1)?],
+        bands: vec![vec![row("pair_row_top", 0)?, row("pair_row_bottom", 1)?]],
         tap: Tap::N,
         net: "TAIL".to_string(),
         guard: Some("VSS".to_string()),

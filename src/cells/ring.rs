@@ -108,7 +108,7 @@ fn guarded_row(name: &str, tap: Tap, net: &str, device: Device, about: &str) -> 
     let buses = buses_of(&devices, net);
     let row = RowSpec::planned(&format!("{name}_row"), device, devices, &plan, net, net, &buses, EndTie::Rail)
         .expect("guarded row");
-    let section = Section { rows: vec![row], tap, net: net.to_string(), guard: None };
+    let section = Section::of_rows(vec![row], tap, net);
     group(name, about, &["G", "D", net], &[section]).expect("guarded row cell")
 }
 

@@ -7,8 +7,12 @@ use crate::geometry::{Cell, Instance, Library, Rect, Transform};
 use crate::pdk::{rule, Device, DeviceKind, Layer};
 use crate::views::spice::{Circuit, Junctions};
 
-/// Width of a diffusion strip between two gates.
+/// Width of a diffusion strip between two gates of 0.5 um or longer.
 pub const STRIP: i64 = 500;
+/// Least finger pitch. Beside a shorter gate the strips widen to keep it, so that a strip's
+/// jumper keeps met1 spacing from the gate contact beside it and a dummy's li1 tie clears the
+/// strip on the gate's far side.
+pub const MIN_PITCH: i64 = 1000;
 /// Width of every vertical met1 stub, a via1 with its enclosure on both sides.
 pub const STUB: i64 = rule::VIA_1A + 2 * rule::VIA_5A;
 /// Half width of an li1 pad or column over a contact.
@@ -30,6 +34,19 @@ const NPC_MARGIN: i64 = 100;
 // Check the fixed dimensions against the rules they must keep
 const _: () = assert!(STRIP >= rule::POLY_7);
 const _: () = assert!(HEAD_CONTACT_Y - rule::LICON_1 / 2 >= rule::LICON_14);
+const _: () = assert!(MIN_PITCH / 2 >= STUB + rule::MET1_2);
+const _: () = assert!(MIN_PITCH / 2 >= 2 * LI_HALF + rule::LI_3);
+const _: () = assert!(HEAD_NECK >= rule::POLY_4);
+const _: () = assert!(HEAD_CONTACT_Y - rule::LICON_1 / 2 - HEAD_NECK >= rule::LICON_8A);
+
+/// Height of a narrow gate's poly above the diffusion before its head widens, which keeps
+/// the head clear of the strips beside the gate.
+const HEAD_NECK: i64 = 100;
+
+/// Width of the diffusion strips beside gates of length l.
+pub fn strip_width(l: i64) -> i64 {
+    STRIP.max(MIN_PITCH - l)
+}
 
 /// One device of a row and the nets of its drain, gate and source.
 #[derive(Clone, Debug, PartialEq, Eq)]
@@ -112,6 +129,8 @@ pub struct Strips {
     pub fingers: usize,
     pub width: i64,
     pub pitch: i64,
+    /// Width of each strip along the row
+    pub strip: i64,
 }
 
 /// One diffusion strip as the layout draws it, and the number of fingers that share it.
@@ -137,7 +156,8 @@ impl DiffusionStrip {
 impl Strips {
     /// A device's own fingers as one row at its finger pitch.
     pub fn of(device: &Device) -> Strips {
-        Strips { fingers: device.fingers as usize, width: device.finger_width(), pitch: device.l + STRIP }
+        let strip = strip_width(device.l);
+        Strips { fingers: device.fingers as usize, width: device.finger_width(), pitch: device.l + strip, strip }
     }
 
     /// Strip t: the end strips belong to one finger, every inner strip to two.
@@ -145,7 +165,7 @@ impl Strips {
         assert!(t <= self.fingers, "strip {t} of a row of {} fingers", self.fingers);
         let x = t as i64 * self.pitch;
         let fingers = if t == 0 || t == self.fingers { 1 } else { 2 };
-        DiffusionStrip { rect: Rect::new(x, 0, x + STRIP, self.width), fingers }
+        DiffusionStrip { rect: Rect::new(x, 0, x + self.strip, self.width), fingers }
     }
 
     /// Drain and source junctions of finger f, whose drain is the strip on its left or on its right.
@@ -298,7 +318,11 @@ impl RowSpec {
     }
 
     pub fn pitch(&self) -> i64 {
-        self.device.l + STRIP
+        self.device.l + self.strip_width()
+    }
+
+    pub fn strip_width(&self) -> i64 {
+        strip_width(self.device.l)
     }
 
     pub fn finger_width(&self) -> i64 {
@@ -306,12 +330,12 @@ impl RowSpec {
     }
 
     pub fn strips(&self) -> Strips {
-        Strips { fingers: self.finger_count(), width: self.finger_width(), pitch: self.pitch() }
+        Strips { fingers: self.finger_count(), width: self.finger_width(), pitch: self.pitch(), strip: self.strip_width() }
     }
 
     /// Length of the diffusion.
     pub fn length(&self) -> i64 {
-        self.finger_count() as i64 * self.pitch() + STRIP
+        self.finger_count() as i64 * self.pitch() + self.strip_width()
     }
 
     /// Centre line of bus k, in the row's own coordinates.
@@ -329,7 +353,8 @@ impl RowSpec {
 
     /// Bounding box of the row's poly: the gates with their end caps and heads.
     pub fn poly(&self) -> Rect {
-        Rect::new(STRIP, -rule::POLY_8, self.length() - STRIP, self.finger_width() + HEAD_TOP)
+        let strip = self.strip_width();
+        Rect::new(strip, -rule::POLY_8, self.length() - strip, self.finger_width() + HEAD_TOP)
     }
 
     fn bus(&self, net: &str) -> Option<usize> {
@@ -430,9 +455,14 @@ const STRIP_PATCH: &str = "jp";
 /// Name of the jumper from a strip down to the rail.
 const DOWN: &str = "jd";
 
-/// Name of the strip cell of one finger width, shared by every row of that width.
-pub fn strip_cell_name(width: i64) -> String {
-    format!("s{width}")
+/// Name of the strip cell of one finger width and strip width, shared by every row of that
+/// size; the usual 0.5 um strip is left out of the name.
+pub fn strip_cell_name(width: i64, strip: i64) -> String {
+    if strip == STRIP {
+        format!("s{width}")
+    } else {
+        format!("s{width}w{strip}")
+    }
 }
 
 /// Adds the gate contact, the strip patch and the rail jumper, which do not depend on any size.
@@ -481,12 +511,13 @@ fn jumper_up(lib: &mut Library, k: usize, gate: bool) -> String {
 
 /// Adds the li1 tie of a dummy gate to the strip on its left or right, drawn from the top of
 /// the diffusion at the gate's centre line. One rectangle spans from the strip's li1 column to
-/// the gate pad; it stays clear of the strip on the far side for every gate of 0.5 um or more.
+/// the gate pad; it stays clear of the strip on the far side, because the finger pitch is at
+/// least MIN_PITCH.
 fn tie(lib: &mut Library, l: i64, left: bool) -> String {
-    assert!(l >= 500, "a dummy tie needs a gate of 0.5 um or more, not {l} nm");
     let name = format!("t{}{l}", if left { "l" } else { "r" });
     if !lib.cells.contains_key(&name) {
-        let strip_x = if left { -(STRIP + l) / 2 } else { (STRIP + l) / 2 };
+        let half_pitch = (strip_width(l) + l) / 2;
+        let strip_x = if left { -half_pitch } else { half_pitch };
         let (x0, x1) = (strip_x.min(0), strip_x.max(0));
         let mut cell = Cell::new(&name);
         cell.add(Layer::Li, Rect::new(x0 - LI_HALF, -200, x1 + LI_HALF, HEAD_CONTACT_Y + LI_HALF));
@@ -503,12 +534,13 @@ fn add_unit_cells(lib: &mut Library, device: &Device) -> (String, String) {
     let w = device.finger_width();
     let l = device.l;
     let gate_name = finger_cell_name(device);
-    let strip_name = strip_cell_name(w);
+    let strip_wide = strip_width(l);
+    let strip_name = strip_cell_name(w, strip_wide);
 
     if !lib.cells.contains_key(&strip_name) {
         let mut strip = Cell::new(&strip_name);
-        strip.add(Layer::Diff, Rect::new(0, 0, STRIP, w));
-        draw_strip_contacts(&mut strip, STRIP / 2, w);
+        strip.add(Layer::Diff, Rect::new(0, 0, strip_wide, w));
+        draw_strip_contacts(&mut strip, strip_wide / 2, w);
         lib.add(strip);
     }
 
@@ -519,8 +551,8 @@ fn add_unit_cells(lib: &mut Library, device: &Device) -> (String, String) {
         if head == l {
             gate.add(Layer::Poly, Rect::new(0, -rule::POLY_8, l, w + HEAD_TOP));
         } else {
-            gate.add(Layer::Poly, Rect::new(0, -rule::POLY_8, l, w));
-            gate.add(Layer::Poly, Rect::new((l - head) / 2, w, (l - head) / 2 + head, w + HEAD_TOP));
+            gate.add(Layer::Poly, Rect::new(0, -rule::POLY_8, l, w + HEAD_NECK));
+            gate.add(Layer::Poly, Rect::new((l - head) / 2, w + HEAD_NECK, (l - head) / 2 + head, w + HEAD_TOP));
         }
         gate.place(Instance::single(GATE_CONTACT, Transform::shift(l / 2, w + HEAD_CONTACT_Y)));
         if device.kind == DeviceKind::Nfet03v3Nvt {
@@ -607,10 +639,11 @@ pub fn draw_row(
     let w = spec.finger_width();
     let l = spec.device.l;
     let fingers = spec.finger_count();
+    let strip = spec.strip_width();
 
     // Place the strips and gates as two arrays
     cell.place(Instance::array(&strip_name, Transform::shift(0, 0).then(&at), fingers as i64 + 1, 1, p, 0));
-    cell.place(Instance::array(&gate_name, Transform::shift(STRIP, 0).then(&at), fingers as i64, 1, p, 0));
+    cell.place(Instance::array(&gate_name, Transform::shift(strip, 0).then(&at), fingers as i64, 1, p, 0));
 
     // Draw the rail and the buses
     let mut lines = vec![SOURCE_BUS_Y];
@@ -624,7 +657,7 @@ pub fn draw_row(
     // Collect the jumpers and ties by kind, then place each kind along the row
     let mut along: BTreeMap<(String, i64), Vec<i64>> = BTreeMap::new();
     for t in 0..=fingers {
-        let x = t as i64 * p + STRIP / 2;
+        let x = t as i64 * p + strip / 2;
         match spec.jumper(t) {
             Jumper::Down => along.entry((DOWN.to_string(), 0)).or_default().push(x),
             Jumper::Up(k) => along.entry((jumper_up(lib, k, false), w)).or_default().push(x),
@@ -632,7 +665,7 @@ pub fn draw_row(
         }
     }
     for f in 0..fingers {
-        let x = f as i64 * p + STRIP + l / 2;
+        let x = f as i64 * p + strip + l / 2;
         let name = match spec.gate(f) {
             Gate::Up(k) => jumper_up(lib, k, true),
             Gate::TieLeft => tie(lib, l, true),

@@ -20,7 +20,18 @@ fn boundary(layer: (i16, i16), r: &Rect) -> GdsElement {
     })
 }
 
+/// A drawn rectangle: as a path, which takes 48 bytes against 64 for a boundary, when its
+/// centre line falls on the database grid, and as a boundary otherwise.
+fn shape(layer: (i16, i16), r: &Rect) -> GdsElement {
+    if r.width().min(r.height()) % 2 == 0 {
+        path(layer, r)
+    } else {
+        boundary(layer, r)
+    }
+}
+
 /// A flush-ended path along the long side of a rectangle, which covers exactly the rectangle.
+/// Its path type is left at the default, 0, which is flush.
 fn path(layer: (i16, i16), r: &Rect) -> GdsElement {
     let (cx, cy) = r.centre();
     let (xy, width) = if r.width() >= r.height() {
@@ -33,7 +44,6 @@ fn path(layer: (i16, i16), r: &Rect) -> GdsElement {
         datatype: layer.1,
         xy,
         width: Some(width as i32),
-        path_type: Some(0),
         ..Default::default()
     })
 }
@@ -48,8 +58,13 @@ fn text(string: &str, layer: (i16, i16), x: i64, y: i64) -> GdsElement {
     })
 }
 
+/// GDS reflects about the x axis before it turns, so a reflection of x alone is a reflection
+/// of y turned by 180 degrees, and both reflections are a turn alone.
 fn strans(instance: &Instance) -> Option<GdsStrans> {
-    instance.at.mirror_y.then(|| GdsStrans { reflected: true, ..Default::default() })
+    let at = &instance.at;
+    let turned = at.mirror_x.then_some(180.0);
+    (at.mirror_x || at.mirror_y)
+        .then(|| GdsStrans { reflected: at.mirror_x != at.mirror_y, angle: turned, ..Default::default() })
 }
 
 fn reference(instance: &Instance) -> GdsElement {
@@ -101,7 +116,7 @@ pub fn library_of(lib: &Library, name: &str, tops: &[&str]) -> GdsLibrary {
         let mut gds_struct = GdsStruct::new(&cell.name);
         gds_struct.dates = dates();
         for (layer, rect) in &cell.shapes {
-            gds_struct.elems.push(boundary(layer.gds(), rect));
+            gds_struct.elems.push(shape(layer.gds(), rect));
         }
         for (layer, rect) in &cell.wires {
             gds_struct.elems.push(path(layer.gds(), rect));
@@ -110,7 +125,7 @@ pub fn library_of(lib: &Library, name: &str, tops: &[&str]) -> GdsLibrary {
             gds_struct.elems.push(reference(instance));
         }
         for pin in &cell.pins {
-            gds_struct.elems.push(boundary(pin.layer.gds_pin().expect("routing layer"), &pin.rect));
+            gds_struct.elems.push(shape(pin.layer.gds_pin().expect("routing layer"), &pin.rect));
             let (cx, cy) = pin.rect.centre();
             gds_struct.elems.push(text(&pin.net, pin.layer.gds_label().expect("routing layer"), cx, cy));
         }

@@ -47,7 +47,7 @@ option numdgt=7
 
 * read rest current of Ma1
 op
-let ma1 = @m.xdut.xma1_1.msky130_fd_pr__pfet_01v8_lvt[id]
+let ma1 = @m.xdut.@PATH_MA1@xma1_1.msky130_fd_pr__pfet_01v8_lvt[id]
 set ma1_rest = "$&ma1"
 
 set state = 0
@@ -66,7 +66,7 @@ op
 * current is corrected eight times to hold Ma1 at its share of the rest current.
 if $share < 1
 repeat 8
-let ma1 = @m.xdut.xma1_1.msky130_fd_pr__pfet_01v8_lvt[id]
+let ma1 = @m.xdut.@PATH_MA1@xma1_1.msky130_fd_pr__pfet_01v8_lvt[id]
 let inj = $inj + ma1 - $share * $ma1_rest
 set inj = "$&inj"
 alter iva dc = $inj
@@ -75,8 +75,8 @@ end
 end
 
 * print held state
-let ma1 = @m.xdut.xma1_1.msky130_fd_pr__pfet_01v8_lvt[id]
-let m3 = @m.xdut.xm3_1.msky130_fd_pr__nfet_01v8_lvt[id]
+let ma1 = @m.xdut.@PATH_MA1@xma1_1.msky130_fd_pr__pfet_01v8_lvt[id]
+let m3 = @m.xdut.@PATH_M3@xm3_1.msky130_fd_pr__nfet_01v8_lvt[id]
 let iq = -i(vdd)
 echo state $state sink $sink share $share inj $inj ma1_rest $ma1_rest ma1 $&ma1 m3_finger $&m3 iq $&iq out $&v(out) v2 $&v(xdut.v2) va $&v(xdut.va)
 

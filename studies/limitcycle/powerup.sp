@@ -40,21 +40,21 @@ option numdgt=7
 
 * read rest state
 op
-let ma1 = @m.xdut.xma1_1.msky130_fd_pr__pfet_01v8_lvt[id]
-let ma1_gm = @m.xdut.xma1_1.msky130_fd_pr__pfet_01v8_lvt[gm]
-let m3 = @m.xdut.xm3_1.msky130_fd_pr__nfet_01v8_lvt[id]
+let ma1 = @m.xdut.@PATH_MA1@xma1_1.msky130_fd_pr__pfet_01v8_lvt[id]
+let ma1_gm = @m.xdut.@PATH_MA1@xma1_1.msky130_fd_pr__pfet_01v8_lvt[gm]
+let m3 = @m.xdut.@PATH_M3@xm3_1.msky130_fd_pr__nfet_01v8_lvt[id]
 let iq = -i(vdd)
 
 * Mismatch sets each finger of Ma apart, so every finger is read.
 let ma = 0
 foreach finger @MA_FINGERS@
-let ma = ma + @m.xdut.xma_{$finger}.msky130_fd_pr__nfet_01v8_lvt[id]
+let ma = ma + @m.xdut.@PATH_MA@xma_{$finger}.msky130_fd_pr__nfet_01v8_lvt[id]
 end
 echo rest ma1 $&ma1 ma1_gm $&ma1_gm ma $&ma m3_finger $&m3 iq $&iq out $&v(out) v2 $&v(xdut.v2) va $&v(xdut.va)
 
 * ramp VDD in 1 us from every node at 0 V
-save v(out) i(vdd) v(xdut.v2) v(xdut.va) @m.xdut.xma1_1.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xm3_1.msky130_fd_pr__nfet_01v8_lvt[id]
+save v(out) i(vdd) v(xdut.v2) v(xdut.va) @m.xdut.@PATH_MA1@xma1_1.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.@PATH_M3@xm3_1.msky130_fd_pr__nfet_01v8_lvt[id]
 tran 20n 151u 0 20n uic
-wrdata powerup.dat v(out) i(vdd) v(xdut.v2) v(xdut.va) @m.xdut.xma1_1.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xm3_1.msky130_fd_pr__nfet_01v8_lvt[id]
+wrdata powerup.dat v(out) i(vdd) v(xdut.v2) v(xdut.va) @m.xdut.@PATH_MA1@xma1_1.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.@PATH_M3@xm3_1.msky130_fd_pr__nfet_01v8_lvt[id]
 .endc
 .end

@@ -144,26 +144,47 @@ build_copy() {
         return 1
     fi
 
-    # count fingers
-    m3_fingers=$(grep -c '^XM3_' "$folder/acbc_plain.spice")
-    ma_fingers=$(grep -c '^XMa_' "$folder/acbc_plain.spice")
-    ma0_fingers=$(grep -c '^XMa0_' "$folder/acbc_plain.spice")
-    ma1_fingers=$(grep -c '^XMa1_' "$folder/acbc_plain.spice")
+    # count fingers, in the amplifier itself (older commits) or in its group cells
+    m3_fingers=$(grep -c '^XM3_' "$folder/cells.spice")
+    ma_fingers=$(grep -c '^XMa_' "$folder/cells.spice")
+    ma0_fingers=$(grep -c '^XMa0_' "$folder/cells.spice")
+    ma1_fingers=$(grep -c '^XMa1_' "$folder/cells.spice")
     if [ "$m3_fingers" -eq 0 ] || [ "$ma_fingers" -eq 0 ] || [ "$ma0_fingers" -eq 0 ]; then
         echo "$study: the $copy copy lacks M3, Ma or Ma0" >&2
         return 1
     fi
 
     # The decks read Ma1 from its first finger as the whole device.
-    if [ "$ma1_fingers" -ne 1 ] || ! grep -q '^XMa1_1 va va VDD VDD ' "$folder/acbc_plain.spice"; then
+    if [ "$ma1_fingers" -ne 1 ] || ! grep -qi '^XMa1_1 va va VDD VDD ' "$folder/cells.spice"; then
         echo "$study: the $copy copy has $ma1_fingers fingers of Ma1, not the single diode Ma1_1 on va" >&2
         return 1
     fi
+
+    # The instance path of each probed device below the amplifier: none when the amplifier
+    # holds the device itself, the group cell's instance when a group cell does
+    for device in M3 Ma Ma1; do
+        holder=$(awk -v finger="X${device}_1" '
+            tolower($1) == ".subckt" { cell = $2 }
+            $1 == finger { print cell; found = 1; exit }
+            END { if (!found) exit 1 }' "$folder/cells.spice") || {
+            echo "$study: the $copy copy has no ${device}_1 in any subcircuit" >&2
+            return 1
+        }
+        if [ "$holder" = acbc ]; then
+            path=""
+        elif [ "$(grep -c "^X$holder .* $holder\$" "$folder/acbc.spice")" -eq 1 ]; then
+            path="x$holder."
+        else
+            echo "$study: the $copy copy does not place $holder, which holds $device, exactly once" >&2
+            return 1
+        fi
+        echo "$path" > "$folder/path_$device"
+    done
     echo "$m3_fingers" > "$folder/m3_fingers"
     awk -v count="$ma_fingers" 'BEGIN { for (i = 1; i <= count; i++) printf "%s%d", (i > 1 ? " " : ""), i; print "" }' \
         > "$folder/ma_list"
-    ma1=$(grep '^XMa1_1 ' "$folder/acbc_plain.spice" | sed 's/.* w=\([^ ]*\) l=\([^ ]*\) .*/\1\/\2/')
-    ma0=$(grep '^XMa0_1 ' "$folder/acbc_plain.spice" | sed 's/.* w=\([^ ]*\) l=\([^ ]*\) .*/\1\/\2/')
+    ma1=$(grep '^XMa1_1 ' "$folder/cells.spice" | sed 's/.* w=\([^ ]*\) l=\([^ ]*\) .*/\1\/\2/')
+    ma0=$(grep '^XMa0_1 ' "$folder/cells.spice" | sed 's/.* w=\([^ ]*\) l=\([^ ]*\) .*/\1\/\2/')
     echo "    subcells $(echo $cells), $capacitors wiring capacitors, M3 in $m3_fingers fingers, Ma in $ma_fingers," \
         "Ma0 $ma0_fingers x $ma0 um, Ma1 $ma1 um"
 }
@@ -203,7 +224,9 @@ place_run() {
     sed -e "s|@PROCESS@|$process|g" -e "s|@RES@|$res|g" -e "s|@CAP@|$cap|g" \
         -e "s|@RESCAP@|$rescap|g" -e "s|@TEMP@|$temp|g" -e "s|@VDD@|$vdd|g" \
         -e "s|@MISMATCH@|$mismatch|g" -e "s|@SEED@|$seed|g" \
-        -e "s|@MA_FINGERS@|$(cat "$work/$copy/ma_list")|g" "$work/$deck.sp" > "$folder/$deck.sp" || return 1
+        -e "s|@MA_FINGERS@|$(cat "$work/$copy/ma_list")|g" -e "s|@PATH_M3@|$(cat "$work/$copy/path_M3")|g" \
+        -e "s|@PATH_MA@|$(cat "$work/$copy/path_Ma")|g" -e "s|@PATH_MA1@|$(cat "$work/$copy/path_Ma1")|g" \
+        "$work/$deck.sp" > "$folder/$deck.sp" || return 1
     if grep -q '@[A-Z_]*@' "$folder/$deck.sp"; then
         echo "$study: $deck.sp keeps a placeholder: $(grep -o '@[A-Z_]*@' "$folder/$deck.sp" | sort -u | tr '\n' ' ')" >&2
         return 1

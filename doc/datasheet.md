@@ -8,10 +8,10 @@ The loop bench measures the buffer's loop gain by Tian's method between OUT and 
 
 | row | limit | tt | ss | ff | unit |
 |---|---|---|---|---|---|
-| dc_gain | at least 75 | 99.226 | 100.582 | 96.952 | dB |
-| ugf | at least 0.5 | 0.849 | 0.665 | 1.082 | MHz |
-| phase_margin | at least 50 | 64.027 | 67.782 | 59.566 | deg |
-| iq | at most 60 | 47.525 | 41.064 | 54.778 | uA |
+| dc_gain | at least 75 | 99.226 | 100.582 | 96.951 | dB |
+| ugf | at least 0.5 | 0.848 | 0.664 | 1.080 | MHz |
+| phase_margin | at least 50 | 64.053 | 67.801 | 59.599 | deg |
+| iq | at most 60 | 47.525 | 41.064 | 54.772 | uA |
 
 ![Loop gain at tt](bode_tt.png)
 
@@ -21,11 +21,11 @@ The offset bench reads OUT minus INP of the buffer at each of 40 fixed mismatch 
 
 | corner | samples | sigma (mV) | budget (mV) | mean (mV) | Iq, least (uA) | Iq, greatest (uA) |
 |---|---|---|---|---|---|---|
-| tt | 40 | 1.91 | 2.27 | -0.53 | 40.6 | 56.0 |
-| ss | 40 | 1.94 | 2.27 | -0.50 | 34.8 | 48.9 |
-| ff | 40 | 1.88 | 2.27 | -0.62 | 47.2 | 63.8 |
+| tt | 40 | 1.86 | 2.27 | -0.61 | 39.0 | 55.6 |
+| ss | 40 | 1.90 | 2.27 | -0.58 | 33.4 | 48.5 |
+| ff | 40 | 1.82 | 2.27 | -0.71 | 45.4 | 63.5 |
 
-A sample draws more than the 60 uA of the iq row at ff (63.8 uA). The row itself is judged without mismatch.
+A sample draws more than the 60 uA of the iq row at ff (63.5 uA). The row itself is judged without mismatch.
 
 At ss, 27 C and 1.08 V, a share of 0.950 of the 40 mismatch samples of the loop bench meets rows dc_gain, ugf, phase_margin and iq together, against the 0.95 of row low_supply_yield.
 
@@ -35,14 +35,14 @@ These rows are stretch rows, which gate nothing. The step bench drives INP from 
 
 | row | limit | tt | ss | ff | unit |
 |---|---|---|---|---|---|
-| slew_rise | at least 0.3 | 0.366 | 0.298 | 0.447 | V/us |
-| slew_fall | at least 0.3 | 0.399 | 0.318 | 0.503 | V/us |
-| settle_rise | none | 5.843 | 7.853 | 4.298 | us |
-| settle_fall | none | 1.802 | 2.191 | 1.482 | us |
-| psrr_10k | at least 50 | 71.565 | 65.775 | 79.174 | dB |
-| noise_1k | none | 101.682 | 106.143 | 97.815 | nV/rtHz |
+| slew_rise | at least 0.3 | 0.367 | 0.298 | 0.448 | V/us |
+| slew_fall | at least 0.3 | 0.399 | 0.317 | 0.503 | V/us |
+| settle_rise | none | 5.803 | 7.787 | 4.282 | us |
+| settle_fall | none | 1.807 | 2.196 | 1.487 | us |
+| psrr_10k | at least 50 | 71.561 | 65.775 | 79.119 | dB |
+| noise_1k | none | 101.682 | 106.143 | 97.812 | nV/rtHz |
 
-OUT overshoots its final value by 67.7 mV and 0.0 mV at tt, 59.0 mV and 0.0 mV at ss, 76.0 mV and 0.1 mV at ff after the rising and the falling step.
+OUT overshoots its final value by 67.5 mV and 0.0 mV at tt, 58.7 mV and 0.0 mV at ss, 75.9 mV and 0.2 mV at ff after the rising and the falling step.
 
 ![Step response at tt](step_tt.png)
 
@@ -52,21 +52,21 @@ VDD ramps from 0 V with every node at 0 V, once in 1 us and once in 1 ms. A run 
 
 | corner | temp (C) | VDD (V) | started | reference, 1 us ramp (us) | OUT, 1 us ramp (us) | reference, 1 ms ramp (us) | OUT, 1 ms ramp (us) |
 |---|---|---|---|---|---|---|---|
-| tt | -40 | 1.08 | yes | 1.23 | 20.79 | -200.00 | -269.00 |
-| tt | -40 | 1.2 | yes | 0.83 | 18.25 | -204.00 | -342.00 |
-| tt | 27 | 1.08 | yes | 0.81 | 21.19 | -289.00 | -406.00 |
-| tt | 27 | 1.2 | yes | 0.59 | 19.47 | -286.00 | -464.00 |
-| tt | 125 | 1.08 | yes | 1.17 | 20.21 | -456.00 | -409.00 |
-| tt | 125 | 1.2 | yes | 0.95 | 19.37 | -427.00 | -456.00 |
-| ss | -40 | 1.08 | yes | 2.29 | 27.83 | -186.00 | -187.00 |
-| ss | -40 | 1.2 | yes | 1.55 | 24.11 | -191.00 | -269.00 |
-| ss | 27 | 1.08 | yes | 1.47 | 27.43 | -271.00 | -325.00 |
-| ss | 27 | 1.2 | yes | 1.05 | 24.97 | -270.00 | -392.00 |
-| ss | 125 | 1.08 | yes | 1.25 | 25.83 | -402.00 | -456.00 |
-| ss | 125 | 1.2 | yes | 0.89 | 24.53 | -392.00 | -506.00 |
-| ff | -40 | 1.08 | yes | 0.65 | 15.67 | -215.00 | -352.00 |
-| ff | -40 | 1.2 | yes | 0.41 | 13.93 | -219.00 | -416.00 |
-| ff | 27 | 1.08 | yes | 0.69 | 16.53 | -307.00 | -475.00 |
-| ff | 27 | 1.2 | yes | 0.51 | 15.27 | -303.00 | -525.00 |
-| ff | 125 | 1.08 | yes | 0.47 | 14.73 | -618.00 | -200.00 |
-| ff | 125 | 1.2 | yes | 0.37 | 14.27 | -662.00 | -234.00 |
+| tt | -40 | 1.08 | yes | 1.21 | 20.77 | -200.00 | -270.00 |
+| tt | -40 | 1.2 | yes | 0.81 | 18.25 | -204.00 | -342.00 |
+| tt | 27 | 1.08 | yes | 0.79 | 21.17 | -289.00 | -406.00 |
+| tt | 27 | 1.2 | yes | 0.57 | 19.45 | -286.00 | -464.00 |
+| tt | 125 | 1.08 | yes | 1.11 | 20.07 | -456.00 | -405.00 |
+| tt | 125 | 1.2 | yes | 0.93 | 19.25 | -427.00 | -453.00 |
+| ss | -40 | 1.08 | yes | 2.19 | 27.75 | -186.00 | -187.00 |
+| ss | -40 | 1.2 | yes | 1.59 | 24.15 | -190.00 | -268.00 |
+| ss | 27 | 1.08 | yes | 1.37 | 27.35 | -271.00 | -325.00 |
+| ss | 27 | 1.2 | yes | 1.03 | 24.95 | -270.00 | -392.00 |
+| ss | 125 | 1.08 | yes | 1.21 | 25.73 | -402.00 | -452.00 |
+| ss | 125 | 1.2 | yes | 0.85 | 24.45 | -392.00 | -502.00 |
+| ff | -40 | 1.08 | yes | 0.63 | 15.65 | -215.00 | -352.00 |
+| ff | -40 | 1.2 | yes | 0.48 | 13.98 | -219.00 | -416.00 |
+| ff | 27 | 1.08 | yes | 0.95 | 16.69 | -307.00 | -475.00 |
+| ff | 27 | 1.2 | yes | 0.69 | 15.37 | -303.00 | -524.00 |
+| ff | 125 | 1.08 | yes | 0.45 | 14.59 | -620.00 | -202.00 |
+| ff | 125 | 1.2 | yes | 0.35 | 14.15 | -663.00 | -236.00 |
