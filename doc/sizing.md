@@ -2,6 +2,8 @@
 
 The amplifier's device sizes are computed, not typed. `torab size` reads the targets in `designs/targets.toml` and the gm/Id tables in `designs/gmid/`, sizes every device of the signal path, the supply-rejection path (Cx, Mx, Mxs, My, Mys) and the three bias diodes (MBP on pbias, MBN on nbias, MBC on ncas) with their feeds, copies the bias reference and its start-up leg from the targets, and writes the sizing record `designs/acbc.toml`. Every cell is drawn from that record. `make` runs `torab size` before it builds the views, and a test fails when the committed record differs from what the procedure writes, so after a change to the targets, the tables or the procedure you run `make record` and commit the record with it.
 
+The figures that this note gives for the present sizing were run on the schematic of commit eba25f6, before the schematic was built from group cells. The note "Schematic of the amplifier from group cells" gives how far that change moved them, and the study "Wiring budget" gives the figures with the wiring budget on the present schematic.
+
 ## How the procedure works
 
 Each device group has a length and a gm/Id in the targets. The procedure looks up the current density of that gm/Id at tt and 27 C in the tables and divides the group's current by it. Mirrors share one finger and carry a whole number of fingers, so their ratios are exact:

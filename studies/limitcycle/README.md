@@ -11,7 +11,7 @@ When the wiring budget of `designs/wiring.toml` is added to the schematic, one c
 | Ma1 | pfet diode on va | 5.58/4 um | 0.42/1 um |
 | M17, M18 | first-stage load | 7 + 7 x 5.58/4 um | 13 + 13 x 4/2.5 um |
 
-Every figure below comes from one run of `sh studies/limitcycle/run.sh` with ngspice 45.
+Every figure below comes from one run of `sh studies/limitcycle/run.sh` with ngspice 45 on the schematic of commit eba25f6. The section "On the schematic of group cells" gives what a run on the later schematic changed.
 
 ## The oscillation
 
@@ -156,6 +156,23 @@ The script prints all 12 states at both points. Both points are harder on c3f94b
 
 The run prints all 12 states. The Miller loop keeps a single crossing and a positive phase margin at every state of both copies, so it stays stable on its own, and the loss of stability at the held states lies in the main loop. Its phase margin does shrink as Ma1 is starved, to 7.4 degrees (c3f94b2) and 10.5 degrees (current sizing record) at a tenth of the rest current without the sink.
 
+## On the schematic of group cells
+
+The runs above used the schematic of commit eba25f6, in which every device outside the pair, sinks and load was a loose kit instance without dummies. The same script on the schematic of group cells (commit 225221c) gives the same rest states to the digits of the tables above, and the current sizing record again settles at all three points and in all 80 mismatch samples. Its main loop crosses 0 dB once at all 36 held states. These figures moved:
+
+| figure | eba25f6 | 225221c |
+|---|---|---|
+| Ma1 under a tenth of rest after the ramp, in all and last, ss, 27 C, 1.2 V | 3.06 us, 9.45 us | 2.96 us, 9.17 us |
+| the same at ss, -40 C, 1.08 V | 4.86 us, 16.09 us | 4.64 us, 15.61 us |
+| the same at tt, -40 C, 1.08 V | 3.08 us, 10.23 us | 3.04 us, 9.89 us |
+| samples at ss, -40 C, 1.08 V: cycling, least share of Ma, latest time under a tenth | 0 of 40, 0.357, 27.67 us (seed 8) | 0 of 40, 0.365, 40.33 us (seed 1) |
+| samples at tt, -40 C, 1.08 V: the same | 0 of 40, 0.390, 21.15 us (seed 39) | 0 of 40, 0.397, 19.33 us (seed 1) |
+| main loop gain margin at rest without the sink, at ss 27 C, ss -40 C and ff | 9.75, 10.48, 7.33 dB | 9.92, 10.66, 7.46 dB |
+| the same with Ma1 at a tenth of its rest current | 2.02, 1.53, 1.44 dB | 2.41, 2.25, 1.68 dB |
+| Miller loop phase margin with Ma1 at a tenth, no sink | 10.5 deg | 10.7 deg |
+
+The group cells add the dummies of seven cells, and the hierarchy expands the devices in another order, so each seed draws a different sample (note "Schematic of the amplifier from group cells").
+
 ## Running the study
 
 Run the study from the project's root with:
@@ -164,7 +181,7 @@ Run the study from the project's root with:
 
 An argument names another commit to compare with instead of c3f94b2 (for example `sh studies/limitcycle/run.sh 0335860`). The figures of this study are from the run against c3f94b2.
 
-You need `PDK_ROOT` set to the folder that holds sky130A, ngspice and git on the `PATH`, a checkout whose history holds c3f94b2, and a built `target/release/torab` (`cargo build --release --locked`). The script copies torab into its temporary folder first, because a rebuild during the run would replace it. It builds the c3f94b2 copy from that commit's `cells/acbc.spice` and the subcells that it instantiates, and the new copy from the same files in the working tree. Both pass through `torab wiring-study` with the working tree's `designs/wiring.toml` (15 capacitors), so the two copies differ in their sizing alone. The script checks that each copy holds Ma1 as the single finger `XMa1_1` from va to VDD, because the decks read Ma1 from that finger.
+You need `PDK_ROOT` set to the folder that holds sky130A, ngspice and git on the `PATH`, a checkout whose history holds c3f94b2, and a built `target/release/torab` (`cargo build --release --locked`). The script copies torab into its temporary folder first, because a rebuild during the run would replace it. It builds the c3f94b2 copy from that commit's `cells/acbc.spice` and the subcells that it instantiates, and the new copy from the same files in the working tree. Both pass through `torab wiring-study` with the working tree's `designs/wiring.toml` (15 capacitors), so the two copies differ in their sizing alone. The script checks that each copy holds Ma1 as the single finger `XMa1_1` from va to VDD, because the decks read Ma1 from that finger. It finds M3, Ma and Ma1 in the amplifier itself (older commits) or in the group cell that holds them (the output and gain cells), and gives the decks their instance paths.
 
 Each run gets its own folder, with its deck filled in for the PDK root, the corner, the temperature, the supply and the mismatch sample. The ss models are loaded with high resistors and capacitors, the tt models with nominal ones and the ff models with low ones, as the corners of the amplifier's sign-off limits load them.
 
@@ -174,7 +191,7 @@ Each run gets its own folder, with its deck filled in for the PDK root, the corn
 | `loop.sp` | 12 held states, each an operating point and two ac sweeps of the main loop | 3 points |
 | `miller.sp` | the same 12 states with the Miller loop broken | ss, 27 C, 1.2 V |
 
-The 178 runs are started 6 at a time. Each deck sets `num_threads=1`, and the script sets `OMP_NUM_THREADS=1` as well. The script passes `-n`, which keeps any `.spiceinit` out of the run, and `-D ngbehavior=hsa`, the compatibility mode in which the project's benches run. The run behind these figures took 361 s. The temporary folder is removed when the script ends.
+The 178 runs are started 6 at a time. Each deck sets `num_threads=1`, and the script sets `OMP_NUM_THREADS=1` as well. The script passes `-n`, which keeps any `.spiceinit` out of the run, and `-D ngbehavior=hsa`, the compatibility mode in which the project's benches run. The run behind these figures took 361 s, the run on the schematic of group cells 356 s. The temporary folder is removed when the script ends.
 
 The script prints its progress and every figure of the tables above. It exits non-zero with the reason when a tool, file, commit or deck is missing, or when torab fails. Every ngspice run counts as failed when it leaves no exit status, exits non-zero or logs an error, an abort or a convergence failure, and the end of its log is printed. A power-up run also fails when its transient does not end at 151 us or a line of its data or its rest line cannot be parsed. A failed mismatch sample is counted and listed by its seed in the table of its point, and the statistics cover the samples that ran. The script also fails when seed 1 does not repeat, when two seeds give the same rest state, when a held state misses its Ma1 target by more than 1 %, or when a log lacks a state. It reports every section that it can, and exits non-zero at the end if any run failed or any figure could not be read.
 
