@@ -156,7 +156,8 @@ pub struct Output {
     pub placement_bbox: Rect,
 }
 
-/// Draws every cell and writes its views under `out`; nothing is written unless every view passes.
+/// Draws every cell and writes its views and the placement under `out`; nothing is written
+/// unless every view passes, and the placement is then read back and held to its budget.
 pub fn build(record_path: &Path, out: &Path) -> Result<Output, String> {
     let record = Record::read(record_path).map_err(|e| e.to_string())?;
     let built = all_cells(&record)?;

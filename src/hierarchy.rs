@@ -1,6 +1,6 @@
 // Hierarchy check of the amplifier's committed schematic
 
-use std::collections::BTreeMap;
+use std::collections::{BTreeMap, BTreeSet};
 use std::fmt::Write as _;
 use std::path::{Path, PathBuf};
 
@@ -165,7 +165,7 @@ pub fn check(cells: &BTreeMap<String, Subckt>, top: &str, record: &Record) -> Re
             }
         };
         for inner in &cell.instances {
-            let mos = !inner.target.contains("cap_mim");
+            let mos = inner.target != DeviceKind::CapMimM3.model();
             let Some(device) = device_of(&inner.name).filter(|_| mos) else {
                 if mos && !inner.name.starts_with("DUMMY_") {
                     return Err(format!("{}: X{} is neither a finger of a device nor a dummy", cell.name, inner.name));
@@ -176,26 +176,26 @@ pub fn check(cells: &BTreeMap<String, Subckt>, top: &str, record: &Record) -> Re
         }
     }
 
-    // Every device of the record in exactly one cell, as the record sizes and joins it
+    // Every device of the record in exactly one cell, as the record sizes and joins it. A net
+    // of the record that no instance of the amplifier carries lies inside the cell.
+    let on_top = |net: &String| amp.instances.iter().any(|i| i.nets.contains(net));
+    let mut holding: BTreeSet<&str> = BTreeSet::new();
     for (name, device) in &record.devices {
         let found = fingers.remove(name.as_str()).unwrap_or_default();
-        let mut holders: Vec<&str> = found.iter().map(|f| f.cell).collect();
-        holders.dedup();
-        match holders.as_slice() {
-            [_] => {}
+        let holders: BTreeSet<&str> = found.iter().map(|f| f.cell).collect();
+        let cell = match holders.iter().collect::<Vec<_>>().as_slice() {
+            [one] => **one,
             [] => return Err(format!("{name} is in no group cell of {top}")),
-            _ => return Err(format!("{name} is drawn in {}, not in exactly one group cell", holders.join(" and "))),
-        }
-        let placements = amp.instances.iter().filter(|i| i.target == holders[0]).count();
-        if placements != 1 {
-            return Err(format!("{name}: its cell {} is placed {placements} times in {top}", holders[0]));
-        }
+            _ => return Err(format!("{name} is drawn in {}, not in exactly one group cell", holders.iter().copied().collect::<Vec<_>>().join(" and "))),
+        };
+        let placements: Vec<&Instance> = amp.instances.iter().filter(|i| i.target == cell).collect();
+        let [holder] = placements.as_slice() else {
+            return Err(format!("{name}: its cell {cell} is placed {} times in {top}", placements.len()));
+        };
         if found.len() as i64 != device.fingers {
-            return Err(format!("{name}: {} fingers in {}, the record has {}", found.len(), holders[0], device.fingers));
+            return Err(format!("{name}: {} fingers in {cell}, the record has {}", found.len(), device.fingers));
         }
-        // A net of the record that no instance of the amplifier carries lies inside the cell
-        let holder = amp.instances.iter().find(|i| i.target == holders[0]).expect("placed once");
-        let on_top = |net: &String| amp.instances.iter().any(|i| i.nets.contains(net));
+        holding.insert(holder.name.as_str());
         let nets: Vec<String> = record
             .nets_of(name)
             .map_err(|e| e.to_string())?
@@ -217,7 +217,7 @@ pub fn check(cells: &BTreeMap<String, Subckt>, top: &str, record: &Record) -> Re
             }
         }
         let plural = if found.len() == 1 { "" } else { "s" };
-        let _ = writeln!(report, "{name}: {} finger{plural} of {} in {}", found.len(), device.kind.model(), holders[0]);
+        let _ = writeln!(report, "{name}: {} finger{plural} of {} in {cell}", found.len(), device.kind.model());
     }
     if let Some((name, found)) = fingers.iter().next() {
         return Err(format!("{}: {name} is no device of the record", found[0].cell));
@@ -240,8 +240,7 @@ pub fn check(cells: &BTreeMap<String, Subckt>, top: &str, record: &Record) -> Re
 
     // Nothing else is placed
     for instance in &amp.instances {
-        let holds_device = record.devices.keys().any(|d| cells[&instance.target].instances.iter().any(|i| device_of(&i.name) == Some(d.as_str())));
-        if !holds_device && !record.capacitors.contains_key(&instance.name) {
+        if !holding.contains(instance.name.as_str()) && !record.capacitors.contains_key(&instance.name) {
             return Err(format!("{top}: X{} places {}, which holds no device or capacitor of the record", instance.name, instance.target));
         }
     }

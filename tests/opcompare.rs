@@ -52,7 +52,7 @@ fn missing_points_figures_and_runs_fail() {
     assert!(compare(&before, &[], 0.5).unwrap_err().contains("1 points before and 0 after"));
     assert!(compare(&[], &[], 0.5).is_err());
     let other = vec![(point("ss", 27), figures(&[("a", 1.0), ("b", 0.0)]))];
-    assert!(compare(&before, &other, 0.5).unwrap_err().contains("no run after"));
+    assert!(compare(&before, &other, 0.5).unwrap_err().contains("after the change, no run at tt 27 C 1.2 V"));
     let short = vec![(point("tt", 27), figures(&[("a", 1.0)]))];
     assert!(compare(&before, &short, 0.5).unwrap_err().contains("b"));
 

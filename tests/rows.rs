@@ -105,3 +105,27 @@ fn pair_sides_must_match() {
     let odd = Device::new(DeviceKind::Pfet01v8Lvt, 90.0, 1.0, 18).unwrap();
     assert!(torab::cells::pair::pair(&odd, &odd).unwrap_err().contains("even number"));
 }
+
+#[test]
+fn bands_of_one_ring_must_share_their_type() {
+    // One set of implants covers a ring's bands, so a thin-oxide band and a native band are refused
+    use torab::cells::group::{group, Section};
+    use torab::cells::ring::Tap;
+    let row = |name: &str, kind: DeviceKind, l: f64| {
+        let devices = vec![RowDevice::new("M1", "D", "G", "VSS")];
+        let device = Device::new(kind, 2.0, l, 2).unwrap();
+        RowSpec::planned(name, device, devices, &[Slot::Drain(0), Slot::Source, Slot::Drain(0)], "VSS", "VSS", &["G".into(), "D".into()], EndTie::Rail).unwrap()
+    };
+    let thin = row("thin", DeviceKind::Nfet01v8Lvt, 1.0);
+    let native = row("native", DeviceKind::Nfet03v3Nvt, 0.8);
+    let mut mixed = Section::of_rows(vec![thin.clone()], Tap::P, "VSS");
+    mixed.bands.push(vec![native]);
+    let e = group("mixed", "mixed", &["G", "D", "VSS"], &[mixed]).unwrap_err();
+    println!("{e}");
+    assert!(e.contains("share their type"));
+
+    // Two thin-oxide bands of different lengths pass
+    let mut two = Section::of_rows(vec![thin], Tap::P, "VSS");
+    two.bands.push(vec![row("longer", DeviceKind::Nfet01v8Lvt, 2.0)]);
+    assert!(group("two", "two", &["G", "D", "VSS"], &[two]).is_ok());
+}

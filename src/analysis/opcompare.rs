@@ -2,7 +2,8 @@
 
 use std::fmt::Write as _;
 
-use crate::analysis::optable::{Figures, Point};
+use crate::analysis::design::CORNERS;
+use crate::analysis::optable::{at_points, Figures, Point};
 
 /// A figure that differs between the two runs of one point by more than the bound.
 #[derive(Clone, Debug, PartialEq)]
@@ -35,20 +36,17 @@ pub fn compare(before: &[(Point, Figures)], after: &[(Point, Figures)], percent:
     if before.len() != after.len() {
         return Err(format!("{} points before and {} after", before.len(), after.len()));
     }
+    let mut points: Vec<Point> = before.iter().map(|(p, _)| p.clone()).collect();
+    let rank = |p: &Point| (CORNERS.iter().position(|c| *c == p.corner).unwrap_or(CORNERS.len()), p.temp, (p.vdd * 1000.0).round() as i64);
+    points.sort_by_key(rank);
+    let old_runs = at_points(before, &points).map_err(|e| format!("before the change, {e}"))?;
+    let new_runs = at_points(after, &points).map_err(|e| format!("after the change, {e}"))?;
+
     let mut compared = 0;
     let mut moved = Vec::new();
     let mut largest = Vec::new();
-    let mut points: Vec<&(Point, Figures)> = before.iter().collect();
-    let rank = |p: &Point| (["tt", "ss", "ff"].iter().position(|c| *c == p.corner).unwrap_or(3), p.temp, (p.vdd * 1000.0).round() as i64);
-    points.sort_by_key(|(p, _)| rank(p));
-    for (point, old) in points {
+    for ((point, old), (_, new)) in old_runs.iter().zip(&new_runs) {
         let label = point.label();
-        let matches: Vec<&Figures> = after.iter().filter(|(p, _)| p == point).map(|(_, f)| f).collect();
-        let new = match matches.as_slice() {
-            [one] => *one,
-            [] => return Err(format!("{label}: no run after the change")),
-            _ => return Err(format!("{label}: {} runs after the change", matches.len())),
-        };
         if old.keys().ne(new.keys()) {
             let only: Vec<&String> = old.keys().filter(|k| !new.contains_key(*k)).chain(new.keys().filter(|k| !old.contains_key(*k))).collect();
             return Err(format!("{label}: the runs print different figures ({})", only.iter().map(|s| s.as_str()).collect::<Vec<_>>().join(", ")));

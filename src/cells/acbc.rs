@@ -103,7 +103,7 @@ impl Hierarchy {
             }
             let inner = net.to_uppercase();
             let holders: Vec<&&Circuit> =
-                groups.iter().filter(|g| g.elements.iter().any(|e| e.nets.iter().any(|n| *n == inner))).collect();
+                groups.iter().filter(|g| g.elements.iter().any(|e| e.nets.contains(&inner))).collect();
             match holders.as_slice() {
                 [one] => nets.insert(net.clone(), format!("x{}.{}", one.name, net)),
                 _ => return Err(format!("net {net} is on no instance of the amplifier and inside {} group cells", holders.len())),

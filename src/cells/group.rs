@@ -40,11 +40,6 @@ impl Section {
     pub fn of_rows(rows: Vec<RowSpec>, tap: Tap, net: &str) -> Section {
         Section { bands: vec![rows], tap, net: net.to_string(), guard: None }
     }
-
-    /// Every row of every band.
-    pub fn rows(&self) -> impl Iterator<Item = &RowSpec> {
-        self.bands.iter().flatten()
-    }
 }
 
 /// Where a band sits inside its section, worked out before anything is drawn.
@@ -76,16 +71,17 @@ struct Exit {
 }
 
 fn check_section(name: &str, index: usize, section: &Section) -> Result<(), String> {
-    if section.bands.is_empty() {
-        return Err(format!("{name}: section {index} has no row"));
-    }
+    let kind = section.bands.first().and_then(|band| band.first()).ok_or_else(|| format!("{name}: section {index} has no row"))?.device.kind;
     for band in &section.bands {
         let first = band.first().ok_or_else(|| format!("{name}: section {index} has an empty band"))?;
         if band.len() > 2 {
             return Err(format!("{name}: section {index} has a band of {} rows, at most two share a rail", band.len()));
         }
-        if band.iter().any(|r| r.buses != first.buses || r.rail != first.rail || r.device.kind != first.device.kind) {
-            return Err(format!("{name}: the rows of a band of section {index} must share their type, buses and rail"));
+        if band.iter().any(|r| r.buses != first.buses || r.rail != first.rail) {
+            return Err(format!("{name}: the rows of a band of section {index} must share their buses and rail"));
+        }
+        if band.iter().any(|r| r.device.kind != kind) {
+            return Err(format!("{name}: the rows of section {index} must share their type, as one set of implants covers them"));
         }
         if first.device.kind.is_pmos() != (section.tap == Tap::N) {
             return Err(format!("{name}: a {} row needs the other guard ring", first.device.kind));
@@ -175,9 +171,9 @@ pub fn group(name: &str, about: &str, ports: &[&str], sections: &[Section]) -> R
     let mut counters = Counters::default();
     let mut cell = Cell::new(name);
     let mut leaving = exits.iter();
-    let mut tied = Vec::new();
-    let mut covered: Option<(Rect, Rect)> = None;
     for (section, frame) in sections.iter().zip(&frames) {
+        let mut tied = Vec::new();
+        let mut covered: Option<(Rect, Rect)> = None;
         for (band, place) in section.bands.iter().zip(&frame.bands) {
             let first = &band[0];
             let dy = place.dy + frame.dy;
@@ -227,7 +223,7 @@ pub fn group(name: &str, about: &str, ports: &[&str], sections: &[Section]) -> R
 
         // Cover the diffusion of every band with one set of implants, which also spans the
         // buses between the bands, where no diffusion lies
-        let (diffusion, poly) = covered.take().expect("a band");
+        let (diffusion, poly) = covered.expect("a band");
         for (layer, rect) in implants(section.bands[0][0].device.kind, diffusion, poly) {
             cell.add(layer, rect);
         }
@@ -238,7 +234,7 @@ pub fn group(name: &str, about: &str, ports: &[&str], sections: &[Section]) -> R
         if let Some(guard) = &frame.guard {
             draw_ring(&mut cell, guard, frame.dy);
         }
-        for y in tied.drain(..) {
+        for y in tied {
             cell.place(Instance::single(VIA1, Transform::shift(frame.ring.outer().x0 + RING_WIDTH / 2, y)));
         }
     }

@@ -142,10 +142,3 @@ pub fn to_bytes(lib: &Library, top: &str) -> Vec<u8> {
     library(lib, top).write(&mut bytes).expect("GDS to memory");
     bytes
 }
-
-/// Size of one GDS file that holds several top cells with their shared cells once.
-pub fn size_of_all(lib: &Library, tops: &[&str]) -> usize {
-    let mut bytes = Vec::new();
-    library_of(lib, "torab", tops).write(&mut bytes).expect("GDS to memory");
-    bytes.len()
-}
