@@ -180,7 +180,7 @@ pub fn loop_section(values: &[Value], spec: &[SpecRow]) -> Result<String, String
     let _ = writeln!(text, "## Loop gain\n");
     let _ = writeln!(
         text,
-        "The loop bench measures the buffer's loop gain by Tian's method between OUT and INN with 200 pF on OUT, at 27 C and 1.2 V. The phase margin is the smallest over every downward 0 dB crossing. The Bode plot shows the loop gain at tt from the same run.\n"
+        "The loop bench measures the buffer's loop gain by Tian's method between OUT and INN with 200 pF on OUT, at 27 C and 1.2 V. The phase margin is the smallest over every downward 0 dB crossing. Every row is measured with INP at 0.4 V, except the step rows, which move it between 0.2 V and 0.6 V. No other input level is characterized, and the buffer does not carry every level below 1 V. At ss and -40 C on the 1.08 V supply it stops following inputs in the upper part of that range, and at the skewed corner fs (fast nfets, slow pfets) and 125 C, which the specification does not cover, it latches low with INP at 0.2 V. The Bode plot shows the loop gain at tt from the same run.\n"
     );
     text.push_str(&row_table(values, spec, &LOOP_ROWS)?);
     let _ = writeln!(text, "\n![Loop gain at tt](bode_tt.png)");

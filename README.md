@@ -1,6 +1,6 @@
 # Torab
 
-Torab is a Rust crate that draws SKY130 layout primitives and builds from them the three-stage AC boosting compensation (ACBC) amplifier of Peng and Sansen, a 1.2 V unity-gain buffer that drives a 200 pF decoupling capacitor. Every cell is written as a SPICE schematic, a GDS layout and a LEF abstract, and every cell is signed off on its own.
+Torab is a Rust crate that draws SKY130 layout primitives and builds from them the three-stage AC boosting compensation (ACBC) amplifier of Peng and Sansen, a 1.2 V unity-gain buffer that drives a 200 pF decoupling capacitor. Every cell is written as a SPICE schematic, a GDS layout and a LEF abstract, and every cell is signed off on its own. Every row of the buffer is measured with INP at 0.4 V, except the step rows, which move it between 0.2 V and 0.6 V. No other input level is characterized, and the buffer does not carry every level below 1 V. At ss and -40 C on the 1.08 V supply it stops following inputs in the upper part of that range, and at the skewed corner fs (fast nfets, slow pfets) and 125 C, which the specification does not cover, it latches low with INP at 0.2 V.
 
 ## Cells
 
